@@ -1,0 +1,89 @@
+* sparams: S-parameters of lna_top, 50 ohm ports, 0.5 to 20 GHz
+* Prints (locked names): s21_min_db s21_max_db s11_max_db s22_max_db
+* s12_max_db (3..8 GHz), k_min mu_min (0.5..20 GHz), s21_5p5_db; and for
+* the review table: av1_3_db av1_5p5_db av1_8_db (|v(cd)/v(b1)|),
+* rin2_3_ohm with rin2_need_ohm = 10/(w Cd) at 3 GHz (R1), rezin_min_ohm
+* (0.5..20 GHz, R5), ic1_ma ic2_ma ic3_ma and the bias-node margins (R7).
+* Writes lna.s2p (Touchstone) in its run folder.
+.include ip/lna_top.sp
+vdd vdd 0 {vdd}
+ven en 0 {vdd}
+* the bench's reference: 100 uA pushed into iref
+iref 0 iref dc 100u
+v1 rfin 0 dc 0 ac 1 portnum 1 z0 50
+v2 rfout 0 dc 0 ac 0 portnum 2 z0 50
+x1 vdd 0 rfin rfout en iref lna_top
+.control
+op
+let vsw = v(x1.vddsw)
+let ic1 = 1000*(@q.x1.xin.xq1a.qnpn13g2[ic] + @q.x1.xin.xq1b.qnpn13g2[ic] + @q.x1.xin.xq1c.qnpn13g2[ic] + @q.x1.xin.xq1d.qnpn13g2[ic] + @q.x1.xin.xq1e.qnpn13g2[ic] + @q.x1.xin.xq1f.qnpn13g2[ic] + @q.x1.xin.xq1g.qnpn13g2[ic] + @q.x1.xin.xq1h.qnpn13g2[ic])
+let ic2 = 1000*(@q.x1.xs2.xq2a.qnpn13g2[ic] + @q.x1.xs2.xq2b.qnpn13g2[ic] + @q.x1.xs2.xq2c.qnpn13g2[ic] + @q.x1.xs2.xq2d.qnpn13g2[ic])
+let ic3 = 1000*(@q.x1.xout.xq3a.qnpn13g2[ic] + @q.x1.xout.xq3b.qnpn13g2[ic])
+let vddv = v(vdd)
+let m1 = vddv - v(x1.vb1)
+let m2 = vddv - v(x1.vb2)
+let m4 = vddv - v(x1.vb4)
+echo "ic1_ma = $&ic1"
+echo "ic2_ma = $&ic2"
+echo "ic3_ma = $&ic3"
+echo "vddsw_v = $&vsw"
+echo "margin_vb1_v = $&m1"
+echo "margin_vb2_v = $&m2"
+echo "margin_vb4_v = $&m4"
+* 0.1 GHz steps: index 25 is 3 GHz, 50 is 5.5 GHz, 75 is 8 GHz
+sp lin 196 0.5e9 20e9 0
+let Rbase = 50
+wrs2p lna.s2p
+let s21 = db(s_2_1)
+let s11 = db(s_1_1)
+let s22 = db(s_2_2)
+let s12 = db(s_1_2)
+let zin = 50*(1+s_1_1)/(1-s_1_1)
+let rzin = real(zin)
+let dd = s_1_1*s_2_2 - s_1_2*s_2_1
+let k = (1 - mag(s_1_1)^2 - mag(s_2_2)^2 + mag(dd)^2)/(2*mag(s_1_2*s_2_1))
+let mu = (1 - mag(s_1_1)^2)/(mag(s_2_2 - dd*conj(s_1_1)) + mag(s_1_2*s_2_1))
+let b21 = s21[25,75]
+let b11 = s11[25,75]
+let b22 = s22[25,75]
+let b12 = s12[25,75]
+let s21min = vecmin(b21)
+let s21max = vecmax(b21)
+let s11max = vecmax(b11)
+let s22max = vecmax(b22)
+let s12max = vecmax(b12)
+let kmin = vecmin(k)
+let mumin = vecmin(mu)
+let rzmin = vecmin(rzin)
+let s21mid = s21[50]
+echo "s21_min_db = $&s21min"
+echo "s21_max_db = $&s21max"
+echo "s11_max_db = $&s11max"
+echo "s22_max_db = $&s22max"
+echo "s12_max_db = $&s12max"
+echo "s21_5p5_db = $&s21mid"
+echo "k_min = $&kmin"
+echo "mu_min = $&mumin"
+echo "rezin_min_ohm = $&rzmin"
+* Av1 and Rin2: an ac run driven from port 1 (50 ohm source)
+ac lin 3 3e9 8e9
+let av1 = db(v(x1.cd)/v(x1.b1))
+* stage 2's input admittance: the current through the kit's 55 mohm series
+* resistor inside Cc2's cap_cmim (its node 1), over v(cd)
+let yin2 = (v(x1.cd) - v(x1.xs2.xcc2.1))/0.055/v(x1.cd)
+let rin2 = 1/real(yin2)
+* Cd: the cmim plus stage 2's input capacitance, w Cd = Im(Ycd)
+let ycd = (v(x1.cd) - v(x1.xin.xcd.1))/0.055/v(x1.cd) + yin2
+let rneed = 10/imag(ycd)
+let a3 = av1[0]
+let a5 = av1[1]
+let a8 = av1[2]
+let r3 = rin2[0]
+let n3 = rneed[0]
+echo "av1_3_db = $&a3"
+echo "av1_5p5_db = $&a5"
+echo "av1_8_db = $&a8"
+echo "rin2_3_ohm = $&r3"
+echo "rin2_need_ohm = $&n3"
+.endc
+.end
