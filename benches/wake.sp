@@ -1,0 +1,295 @@
+* wake: enable transient of lna_top with a 5.5 GHz tone, -40 dBm available
+* Prints (locked names): wake_ns wake_gain_db settled_db vce_max_v power_mw
+* ic1_ma ic2_ma ic3_ma; and for the review table: wake1_ns wake2_ns (each
+* edge), end1_db end2_db (gain over each on period's last 50 ns),
+* ref_settled_db, vce_q1_v vce_q2_v vce_q3_v vce_q1r_v vce_q2r_v, iref_ua.
+*
+* Two transients, same corner, supply, temperature and tone:
+* 1. reference: en and iref on from t=0 (an en-high operating point), 150 ns;
+*    its mean gain over 50..150 ns is the final gain (wake_gain_db), and its
+*    two 50 ns halves must agree within 0.1 dB (ref_settled_db).
+* 2. wake: from an en-low operating point with iref stopped (review case 1:
+*    the macro wakes from zero bias and its iref line charges inside the
+*    wake): en and iref on 50..500 ns, off 500..600 ns, on 600..1050 ns, off
+*    to 1150 ns.
+* Gain = output amplitude over the source's available amplitude (half its
+* open-circuit amplitude, taken from node src), so a matched, linear macro
+* reads S21. Amplitudes are one-period DFTs at 5.5 GHz on a uniform grid of
+* 32 points a period, slid one point at a time (the gain of every one-period
+* window that ends on a grid point). At 32 points a period the reference
+* reads 0.08 dB below the sp analysis at tt (0.02 dB at 64).
+* wake_ns is the later of the two wakes, each from en's 50 % point to the end
+* of the last window outside +-1 dB of the final gain within that on period.
+* It is printed only if the final gain is >= 12 dB, each edge left the band
+* (the macro moved), each on period's last two 50 ns windows agree within
+* 0.1 dB (settled_db, the larger of the two), and each on period ends within
+* 1 dB of the final gain (review finding R9). Otherwise a line says why.
+* vce_max_v: collector node minus emitter node of every npn13G2 in lna_top,
+* over both runs (every state: off, waking, on, sleep, re-wake).
+.include ip/lna_top.sp
+* ena = 1: en and iref high from t=0 (reference run); ena = 0: the wake run
+.param ena=0
+vdd vdd 0 {vdd}
+ven en 0 pwl(0 {ena*vdd} 50n {ena*vdd} 51n {vdd} 500n {vdd} 501n 0 600n 0
++ 601n {vdd} 1050n {vdd} 1051n 0)
+* the reference's 100 uA, switched with en; viref measures it for the power
+iref 0 irefs pwl(0 {ena*100u} 50n {ena*100u} 51n 100u 500n 100u 501n 0 600n 0
++ 601n 100u 1050n 100u 1051n 0)
+viref irefs iref 0
+* 5.5 GHz tone, -40 dBm available from 50 ohm: open-circuit amplitude
+* 2 sqrt(2 * 50 ohm * 1e-7 W) = 6.325 mV
+vs src 0 dc 0 sin(0 6.3246m 5.5g)
+rs src rfin 50
+rl rfout 0 50
+x1 vdd 0 rfin rfout en iref lna_top
+* save only what the figures use: tone, supply, en, the HBT pins, Ic
+.save v(en) v(src) v(rfout) v(vdd) i(vdd) i(viref)
+.save v(x1.c1) v(x1.xin.ea) v(x1.xin.eb) v(x1.xin.ec) v(x1.xin.ed)
+.save v(x1.xin.ee) v(x1.xin.ef) v(x1.xin.eg) v(x1.xin.eh)
+.save v(x1.out2) v(x1.xs2.e2) v(x1.vddsw) v(x1.xout.e3)
+.save v(x1.vb1) v(x1.xb.xe1) v(x1.vb2) v(x1.xb.xe2)
+.save @q.x1.xin.xq1a.qnpn13g2[ic] @q.x1.xin.xq1b.qnpn13g2[ic]
+.save @q.x1.xin.xq1c.qnpn13g2[ic] @q.x1.xin.xq1d.qnpn13g2[ic]
+.save @q.x1.xin.xq1e.qnpn13g2[ic] @q.x1.xin.xq1f.qnpn13g2[ic]
+.save @q.x1.xin.xq1g.qnpn13g2[ic] @q.x1.xin.xq1h.qnpn13g2[ic]
+.save @q.x1.xs2.xq2a.qnpn13g2[ic] @q.x1.xs2.xq2b.qnpn13g2[ic]
+.save @q.x1.xs2.xq2c.qnpn13g2[ic] @q.x1.xs2.xq2d.qnpn13g2[ic]
+.save @q.x1.xout.xq3a.qnpn13g2[ic] @q.x1.xout.xq3b.qnpn13g2[ic]
+.control
+* grid: 32 points a 5.5 GHz period; the grid step is also the largest time
+* step, so the tone is resolved (see the head of this file for its error)
+let f0 = 5.5e9
+let np = 32
+let dt = 1/f0/np
+*
+* ---------------- 1. reference run: on from t=0 ----------------
+alterparam ena=1
+reset
+tran $&dt 150n 0 $&dt
+* VCE of every HBT, from its pins (collector node minus emitter node)
+let vce = 0*vector(12)
+let vce[0] = vecmax(v(x1.c1)-v(x1.xin.ea))
+let vce[1] = vecmax(v(x1.c1)-v(x1.xin.eb))
+let vce[2] = vecmax(v(x1.c1)-v(x1.xin.ec))
+let vce[3] = vecmax(v(x1.c1)-v(x1.xin.ed))
+let vce[4] = vecmax(v(x1.c1)-v(x1.xin.ee))
+let vce[5] = vecmax(v(x1.c1)-v(x1.xin.ef))
+let vce[6] = vecmax(v(x1.c1)-v(x1.xin.eg))
+let vce[7] = vecmax(v(x1.c1)-v(x1.xin.eh))
+let vce[8] = vecmax(v(x1.out2)-v(x1.xs2.e2))
+let vce[9] = vecmax(v(x1.vddsw)-v(x1.xout.e3))
+let vce[10] = vecmax(v(x1.vb1)-v(x1.xb.xe1))
+let vce[11] = vecmax(v(x1.vb2)-v(x1.xb.xe2))
+let refvce = vecmax(vce)
+* linearize makes a new plot: carry the scalars over as variables
+set s_refvce = "$&refvce"
+linearize v(src) v(rfout)
+let n = length(time)
+let k = vector(n)
+let wt = 2*pi*f0*time
+* one-period DFT amplitudes, windows ending at grid points np..n-1
+let ia = np
+let ib = n-1
+let ja = 0
+let jb = n-1-np
+let cs = avg(v(rfout)*cos(wt))*(k+1)
+let sn = avg(v(rfout)*sin(wt))*(k+1)
+let ao = 2/np*sqrt((cs[ia , ib]-cs[ja , jb])^2 + (sn[ia , ib]-sn[ja , jb])^2)
+let cs = avg(v(src)*cos(wt))*(k+1)
+let sn = avg(v(src)*sin(wt))*(k+1)
+let as = 2/np*sqrt((cs[ia , ib]-cs[ja , jb])^2 + (sn[ia , ib]-sn[ja , jb])^2)
+* the window ending at time t has index t/dt - np; the tone starts at t=0,
+* so the final gain is the mean over windows ending in 50..150 ns
+let m50 = floor(50n/dt+0.5) - np
+let m100 = floor(100n/dt+0.5) - np
+let m150 = floor(150n/dt+0.5) - np
+let ain = mean(as[m50 , m150])/2
+let fin = mean(ao[m50 , m150])/ain
+let fdb = 20*log10(fin)
+let rs1 = 20*log10(mean(ao[m50 , m100])/ain)
+let rs2 = 20*log10(mean(ao[m100 , m150])/ain)
+let refset = abs(rs2-rs1)
+* keep the reference's figures across the next run
+set s_ain = "$&ain"
+set s_fdb = "$&fdb"
+set s_refset = "$&refset"
+destroy all
+*
+* ---------------- 2. wake run: from en low, iref stopped ----------------
+alterparam ena=0
+reset
+tran $&dt 1150n 0 $&dt
+let refvce = $s_refvce
+* en's 50 % points
+let vh = v(vdd)[0]/2
+meas tran t50a when v(en)=$&vh rise=1
+meas tran t50b when v(en)=$&vh rise=2
+* supply power and collector currents over the last 100 ns of the first on
+* period; the iref pin's current counts in the power (plan)
+meas tran ivdd avg i(vdd) from=400n to=500n
+meas tran irefm avg i(viref) from=400n to=500n
+let ic1v = @q.x1.xin.xq1a.qnpn13g2[ic] + @q.x1.xin.xq1b.qnpn13g2[ic]
+let ic1v = ic1v + @q.x1.xin.xq1c.qnpn13g2[ic] + @q.x1.xin.xq1d.qnpn13g2[ic]
+let ic1v = ic1v + @q.x1.xin.xq1e.qnpn13g2[ic] + @q.x1.xin.xq1f.qnpn13g2[ic]
+let ic1v = ic1v + @q.x1.xin.xq1g.qnpn13g2[ic] + @q.x1.xin.xq1h.qnpn13g2[ic]
+let ic2v = @q.x1.xs2.xq2a.qnpn13g2[ic] + @q.x1.xs2.xq2b.qnpn13g2[ic]
+let ic2v = ic2v + @q.x1.xs2.xq2c.qnpn13g2[ic] + @q.x1.xs2.xq2d.qnpn13g2[ic]
+let ic3v = @q.x1.xout.xq3a.qnpn13g2[ic] + @q.x1.xout.xq3b.qnpn13g2[ic]
+meas tran ic1avg avg ic1v from=400n to=500n
+meas tran ic2avg avg ic2v from=400n to=500n
+meas tran ic3avg avg ic3v from=400n to=500n
+let vddv = v(vdd)[0]
+let pmw = 1000*vddv*(irefm - ivdd)
+let ic1ma = 1000*ic1avg
+let ic2ma = 1000*ic2avg
+let ic3ma = 1000*ic3avg
+let irefua = 1e6*irefm
+* VCE of every HBT over the whole run: off, waking, on, sleep, re-wake
+* (Q1 x8, Q2 x4 on one emitter node, Q3 x2 on one, Q1R, Q2R)
+let vce = 0*vector(12)
+let vce[0] = vecmax(v(x1.c1)-v(x1.xin.ea))
+let vce[1] = vecmax(v(x1.c1)-v(x1.xin.eb))
+let vce[2] = vecmax(v(x1.c1)-v(x1.xin.ec))
+let vce[3] = vecmax(v(x1.c1)-v(x1.xin.ed))
+let vce[4] = vecmax(v(x1.c1)-v(x1.xin.ee))
+let vce[5] = vecmax(v(x1.c1)-v(x1.xin.ef))
+let vce[6] = vecmax(v(x1.c1)-v(x1.xin.eg))
+let vce[7] = vecmax(v(x1.c1)-v(x1.xin.eh))
+let vce[8] = vecmax(v(x1.out2)-v(x1.xs2.e2))
+let vce[9] = vecmax(v(x1.vddsw)-v(x1.xout.e3))
+let vce[10] = vecmax(v(x1.vb1)-v(x1.xb.xe1))
+let vce[11] = vecmax(v(x1.vb2)-v(x1.xb.xe2))
+let q1lo = 0
+let q1hi = 7
+let vq1 = vecmax(vce[q1lo , q1hi])
+let vq2 = vce[8]
+let vq3 = vce[9]
+let vq1r = vce[10]
+let vq2r = vce[11]
+* the reference run (on from t=0) counts too
+let vcemax = vecmax(vce)
+if refvce gt vcemax
+  let vcemax = refvce
+end
+echo "vce_max_v = $&vcemax"
+echo "vce_q1_v = $&vq1"
+echo "vce_q2_v = $&vq2"
+echo "vce_q3_v = $&vq3"
+echo "vce_q1r_v = $&vq1r"
+echo "vce_q2r_v = $&vq2r"
+echo "power_mw = $&pmw"
+echo "iref_ua = $&irefua"
+echo "ic1_ma = $&ic1ma"
+echo "ic2_ma = $&ic2ma"
+echo "ic3_ma = $&ic3ma"
+set s_t50a = "$&t50a"
+set s_t50b = "$&t50b"
+linearize v(rfout)
+let ain = $s_ain
+let fdb = $s_fdb
+let refset = $s_refset
+let t50a = $s_t50a
+let t50b = $s_t50b
+let n = length(time)
+let k = vector(n)
+let wt = 2*pi*f0*time
+let ia = np
+let ib = n-1
+let ja = 0
+let jb = n-1-np
+let cs = avg(v(rfout)*cos(wt))*(k+1)
+let sn = avg(v(rfout)*sin(wt))*(k+1)
+let ao = 2/np*sqrt((cs[ia , ib]-cs[ja , jb])^2 + (sn[ia , ib]-sn[ja , jb])^2)
+* (1e-9: no log of zero if the output is exactly flat)
+let gdb = 20*log10(ao/ain + 1e-9)
+let te = time[ia , ib]
+*
+* one on period at a time: windows that start at or after en's 50 % point
+* and end by the period's end (en's next fall starts at 500 and 1050 ns)
+let ta = t50a
+let tb = 500n
+let ma = ceil(ta/dt)
+let mb = floor(tb/dt+0.5) - np
+let out = abs(gdb[ma , mb] - fdb) gt 1
+let moved1 = vecmax(out)
+let wake1 = 1e9*(vecmax(out*te[ma , mb]) - ta)
+let w1 = floor(400n/dt+0.5) - np
+let w2 = floor(450n/dt+0.5) - np
+let g1 = 20*log10(mean(ao[w1 , w2])/ain)
+let g2 = 20*log10(mean(ao[w2 , mb])/ain)
+let set1 = abs(g2-g1)
+let gend1 = g2
+let ta = t50b
+let tb = 1050n
+let ma = ceil(ta/dt)
+let mb = floor(tb/dt+0.5) - np
+let out = abs(gdb[ma , mb] - fdb) gt 1
+let moved2 = vecmax(out)
+let wake2 = 1e9*(vecmax(out*te[ma , mb]) - ta)
+let w1 = floor(950n/dt+0.5) - np
+let w2 = floor(1000n/dt+0.5) - np
+let g1 = 20*log10(mean(ao[w1 , w2])/ain)
+let g2 = 20*log10(mean(ao[w2 , mb])/ain)
+let set2 = abs(g2-g1)
+let gend2 = g2
+let settled = set1
+if set2 gt set1
+  let settled = set2
+end
+let wake = wake1
+if wake2 gt wake1
+  let wake = wake2
+end
+*
+* the conditions of R9; an edge's own time is printed only where they hold
+let okf = 1
+if fdb lt 12
+  echo "wake_ns withheld: final gain below 12 dB"
+  let okf = 0
+end
+if refset gt 0.1
+  echo "wake_ns withheld: the reference run did not settle to 0.1 dB"
+  let okf = 0
+end
+let ok1 = okf
+if moved1 lt 0.5
+  echo "wake_ns withheld: the gain never left the 1 dB band after the first edge"
+  let ok1 = 0
+end
+if set1 gt 0.1
+  echo "wake_ns withheld: the first on period did not settle to 0.1 dB"
+  let ok1 = 0
+end
+if abs(gend1-fdb) gt 1
+  echo "wake_ns withheld: the first on period ends outside 1 dB of the final gain"
+  let ok1 = 0
+end
+let ok2 = okf
+if moved2 lt 0.5
+  echo "wake_ns withheld: the gain never left the 1 dB band after the second edge"
+  let ok2 = 0
+end
+if set2 gt 0.1
+  echo "wake_ns withheld: the second on period did not settle to 0.1 dB"
+  let ok2 = 0
+end
+if abs(gend2-fdb) gt 1
+  echo "wake_ns withheld: the second on period ends outside 1 dB of the final gain"
+  let ok2 = 0
+end
+echo "wake_gain_db = $&fdb"
+echo "ref_settled_db = $&refset"
+echo "settled_db = $&settled"
+echo "end1_db = $&gend1"
+echo "end2_db = $&gend2"
+if ok1 gt 0.5
+  echo "wake1_ns = $&wake1"
+end
+if ok2 gt 0.5
+  echo "wake2_ns = $&wake2"
+end
+if ok1*ok2 gt 0.5
+  echo "wake_ns = $&wake"
+end
+.endc
+.end
