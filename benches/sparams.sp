@@ -18,7 +18,7 @@ op
 let vsw = v(x1.vddsw)
 let ic1 = 1000*(@q.x1.xin.xq1a.qnpn13g2[ic] + @q.x1.xin.xq1b.qnpn13g2[ic] + @q.x1.xin.xq1c.qnpn13g2[ic] + @q.x1.xin.xq1d.qnpn13g2[ic] + @q.x1.xin.xq1e.qnpn13g2[ic] + @q.x1.xin.xq1f.qnpn13g2[ic] + @q.x1.xin.xq1g.qnpn13g2[ic] + @q.x1.xin.xq1h.qnpn13g2[ic])
 let ic2 = 1000*(@q.x1.xs2.xq2a.qnpn13g2[ic] + @q.x1.xs2.xq2b.qnpn13g2[ic] + @q.x1.xs2.xq2c.qnpn13g2[ic] + @q.x1.xs2.xq2d.qnpn13g2[ic])
-let ic3 = 1000*(@q.x1.xout.xq3a.qnpn13g2[ic] + @q.x1.xout.xq3b.qnpn13g2[ic])
+let ic3 = 1000*(@q.x1.xout.xq3a.qnpn13g2[ic] + @q.x1.xout.xq3b.qnpn13g2[ic] + @q.x1.xout.xq3c.qnpn13g2[ic])
 let vddv = v(vdd)
 let m1 = vddv - v(x1.vb1)
 let m2 = vddv - v(x1.vb2)
@@ -67,7 +67,7 @@ echo "mu_min = $&mumin"
 echo "rezin_min_ohm = $&rzmin"
 * Av1 and Rin2: an ac run driven from port 1 (50 ohm source)
 ac lin 3 3e9 8e9
-let av1 = db(v(x1.cd)/v(x1.b1))
+let av1 = db(v(x1.cd)/v(x1.xin.b1))
 * stage 2's input admittance: the current through the kit's 55 mohm series
 * resistor inside Cc2's cap_cmim (its node 1), over v(cd)
 let yin2 = (v(x1.cd) - v(x1.xs2.xcc2.1))/0.055/v(x1.cd)

@@ -54,7 +54,7 @@ x1 vdd 0 rfin rfout en iref lna_top
 .save @q.x1.xin.xq1g.qnpn13g2[ic] @q.x1.xin.xq1h.qnpn13g2[ic]
 .save @q.x1.xs2.xq2a.qnpn13g2[ic] @q.x1.xs2.xq2b.qnpn13g2[ic]
 .save @q.x1.xs2.xq2c.qnpn13g2[ic] @q.x1.xs2.xq2d.qnpn13g2[ic]
-.save @q.x1.xout.xq3a.qnpn13g2[ic] @q.x1.xout.xq3b.qnpn13g2[ic]
+.save @q.x1.xout.xq3a.qnpn13g2[ic] @q.x1.xout.xq3b.qnpn13g2[ic] @q.x1.xout.xq3c.qnpn13g2[ic]
 .control
 * grid: 32 points a 5.5 GHz period; the grid step is also the largest time
 * step, so the tone is resolved (see the head of this file for its error)
@@ -134,7 +134,7 @@ let ic1v = ic1v + @q.x1.xin.xq1e.qnpn13g2[ic] + @q.x1.xin.xq1f.qnpn13g2[ic]
 let ic1v = ic1v + @q.x1.xin.xq1g.qnpn13g2[ic] + @q.x1.xin.xq1h.qnpn13g2[ic]
 let ic2v = @q.x1.xs2.xq2a.qnpn13g2[ic] + @q.x1.xs2.xq2b.qnpn13g2[ic]
 let ic2v = ic2v + @q.x1.xs2.xq2c.qnpn13g2[ic] + @q.x1.xs2.xq2d.qnpn13g2[ic]
-let ic3v = @q.x1.xout.xq3a.qnpn13g2[ic] + @q.x1.xout.xq3b.qnpn13g2[ic]
+let ic3v = @q.x1.xout.xq3a.qnpn13g2[ic] + @q.x1.xout.xq3b.qnpn13g2[ic] + @q.x1.xout.xq3c.qnpn13g2[ic]
 meas tran ic1avg avg ic1v from=400n to=500n
 meas tran ic2avg avg ic2v from=400n to=500n
 meas tran ic3avg avg ic3v from=400n to=500n

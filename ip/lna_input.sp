@@ -1,20 +1,24 @@
 * lna_input: npn13G2 common-emitter input stage, matched through its Ccb.
-* Ports: rfin vb1 b1 e1 c1 ld1 cd vddsw gnd
-*   rfin  RF input (DC-blocked here by Cin)     vb1  bias from lna_bias, through RB1
-*   b1    Q1's base (precharged by lna_bias)    e1   emitters, to Ls in lna_top
-*   c1    collector                             ld1  Rd's far end, to Ld in lna_top
-*   cd    Cd node, the next stage's input       vddsw switched rail
-* Re[Zin] ~ Cd/(Gm Ccb): Ccb = Cfb + Q1's own; Cd = XCD + stage 2's input.
+* Ports: rfin vb1 e1 c1 ld1 cd vddsw gnd
+*   rfin  RF input (DC-blocked here by Cin)   vb1  bias from lna_bias, through RB1
+*   e1    emitters, to Ls in lna_top          c1   collector
+*   ld1   Rd's far end, to Ld in lna_top      cd   Cd node, the next stage's input
+*   vddsw switched rail
+* Yin = jw Ccb (1 + Gm ZL) + jw Cpi + 1/RB1, with Gm = gm/(1 + jw gm Ls) and
+* ZL = RC1 || (Rd + jw Ld + 1/(jw Cd)). Gm ZL lags by 90 + phi degrees:
+* G ~ w (Ccb + Cpi) cot(phi) is the noiseless real part (Cd/(Gm Ccb) in
+* series form) and the Miller term turns inductive enough to cancel Cpi.
 * Typical Q1 current 5 mA (8 x 0.63 mA), set by the replica in lna_bias.
-.subckt lna_input rfin vb1 b1 e1 c1 ld1 cd vddsw gnd
-* DC block: 5 pF, 10.6 ohm at 3 GHz; RB1 (Cin + Cpi) ~ 8 ns sets the wake tail
+.subckt lna_input rfin vb1 e1 c1 ld1 cd vddsw gnd
+* DC block: 5 pF, 10.6 ohm at 3 GHz; RB1 (Cin + Cpi) ~ 10 ns at wake
 XCIN  rfin b1  cap_cmim w=57.7u l=57.7u
-* base feed 1.5 kohm: adds ~0.15 dB NF and 0.7 mS to Re[Yin]; 1/16 of the replica's RB1R
-XRB1  vb1 b1 gnd rppd w=1u l=5.5u
-* Cfb 150 fF with Q1's ~15 fF makes Ccb; G = w (Ccb + Cpi) cot(phase of Gm ZL)
+* base feed 2 kohm: ~0.1 dB of NF and 0.5 mS of Re[Yin] (1.5 kohm cost
+* 0.04 dB more at 8 GHz); the replica copies its drop (RB1R = 16 RB1)
+XRB1  vb1 b1 gnd rppd w=1u l=7.5u
+* Cfb 150 fF: with Q1's own ~15 fF it makes Ccb; more lowers Av1 and Re[Zin]
 XCFB  b1 c1 cap_cmim w=10u l=10u
 * Q1: 8 separate Nx=2 instances (not m=) for the common-centroid layout;
-* 0.31 mA per Nx, fT ~200 GHz; rb ~7 ohm in all
+* 0.31 mA per Nx (fT ~ 200 GHz), rb ~ 7 ohm in all
 XQ1A c1 b1 ea gnd npn13G2 Nx=2
 XQ1B c1 b1 eb gnd npn13G2 Nx=2
 XQ1C c1 b1 ec gnd npn13G2 Nx=2
@@ -23,8 +27,8 @@ XQ1E c1 b1 ee gnd npn13G2 Nx=2
 XQ1F c1 b1 ef gnd npn13G2 Nx=2
 XQ1G c1 b1 eg gnd npn13G2 Nx=2
 XQ1H c1 b1 eh gnd npn13G2 Nx=2
-* RE1: 3.1 ohm ballast per instance (0.4 ohm in all): shares current and heat
-* between instances; more would cut the Gm phase lag that the match needs
+* RE1: 3.1 ohm ballast per instance (0.4 ohm in all) shares current and
+* heat between instances; more would cut the Gm lag that the match needs
 XRE1A ea e1 gnd rsil w=4u l=0.5u
 XRE1B eb e1 gnd rsil w=4u l=0.5u
 XRE1C ec e1 gnd rsil w=4u l=0.5u
@@ -33,12 +37,13 @@ XRE1E ee e1 gnd rsil w=4u l=0.5u
 XRE1F ef e1 gnd rsil w=4u l=0.5u
 XRE1G eg e1 gnd rsil w=4u l=0.5u
 XRE1H eh e1 gnd rsil w=4u l=0.5u
-* RC1 98 ohm resistive feed (never a choke, R4): 0.5 V drop at 5 mA keeps
-* VCE1 >= 0.75 V at 1.35 V; larger would make ZL less capacitive at 3 GHz
+* RC1 98 ohm resistive feed (never a choke, R4): 0.5 V at 5 mA keeps
+* VCE1 >= 0.7 V at 1.35 V; 210 ohm saturated Q1 (design note 2)
 XRC1  vddsw c1 gnd rsil w=2u l=27u
-* Rd 2 ohm: damps the Ld-Cd branch so Re[Zin] stays > 0 up to 20 GHz (R5)
+* Rd 2 ohm: damps the Ld-Cd branch, so Re[Zin] > 0 up to 20 GHz (R5);
+* 10 ohm made ZL lead and the input capacitive (design note 1)
 XRD   c1 ld1 gnd rsil w=10u l=1.5u
-* Cd: 340 fF of cmim; stage 2's input through Cc2 adds the rest
+* Cd: 340 fF of cmim; stage 2's input through Cc2 adds ~0.2 pF
 XCD   cd gnd cap_cmim w=15u l=15u
 * wire loads (estimated wiring capacitance; remove once drawn)
 CW_B1 b1 gnd 10f

@@ -3,20 +3,26 @@
 *   out2  stage 2's output   rfout  RF output (DC-blocked by Cout)
 *   vb4   gate bias of the hv NMOS sink, from lna_bias
 * Q3's base is fed from vddsw through RB3 and its collector sits on vddsw,
-* so VCE3 = VBE3 + IB3 RB3 in every state, and M4 keeps >= 0.3 V at
-* 1.35 V, -40 C (review case 3: no vb3, no RC3).
+* so VCE3 = VBE3 + IB3 RB3 in every state, and M4 keeps ~0.3 V at 1.35 V,
+* -40 C (review case 3: no vb3, no RC3).
 .subckt lna_output out2 rfout vb4 vddsw gnd
-* Cc3 600 fF: 48 ohm at 5.5 GHz against Q3's high input impedance
-XCC3 out2 b3 cap_cmim w=20u l=20u
-* RB3 2.1 kohm: 15 mV drop at IB3; 2.1k (Cc3 + Cpi3) ~ 2 ns at wake
+* Cc3 1 pF: 29 ohm at 5.5 GHz against Q3's high input impedance
+XCC3 out2 b3 cap_cmim w=26u l=26u
+* RB3 2.1 kohm: ~20 mV drop at IB3; 2.1k (Cc3 + Cpi3) ~ 2 ns at wake
 XRB3 vddsw b3 gnd rppd w=1u l=8u
-* Q3: 2 x Nx=4 at 3 mA each (0.75 mA per Nx): 1/gm ~ 4 ohm into 50 ohm
-XQ3A vddsw b3 e3 gnd npn13G2 Nx=4
-XQ3B vddsw b3 e3 gnd npn13G2 Nx=4
-* M4: hv NMOS sink, 6 mA at Vdsat ~ 0.15 V; 1:60 mirror of M4R in lna_bias
-XM4  e3 vb4 gnd gnd sg13_hv_nmos w=300u l=0.45u ng=30
+* Q3: 3 x Nx=6 at 2.7 mA each: re + 1/gm ~ 4.5 ohm; 2 x Nx=4 lost
+* 1.9 dB into 50 ohm and set IIP3 (design note 4)
+XQ3A vddsw b3 e3 gnd npn13G2 Nx=6
+XQ3B vddsw b3 e3 gnd npn13G2 Nx=6
+XQ3C vddsw b3 e3 gnd npn13G2 Nx=6
+* M4: hv NMOS sink, 8 mA; 600 um keeps it saturated at VDS ~ 0.45 V
+* (1.35 V, -40 C); mirrored from M4R in lna_bias
+XM4  e3 vb4 gnd gnd sg13_hv_nmos w=600u l=0.45u ng=60
+* RO 10 ohm: makes the output lossy at low frequency (mu >= 1 at 0.5 GHz,
+* design note 6) and S22 better in band, for 1 dB of gain
+XRO  e3 eo gnd rsil w=4u l=4.5u
 * Cout 5 pF: 5.8 ohm at 5.5 GHz
-XCOUT e3 rfout cap_cmim w=57.7u l=57.7u
+XCOUT eo rfout cap_cmim w=57.7u l=57.7u
 * wire loads (estimated wiring capacitance)
 CW_B3 b3 gnd 10f
 CW_E3 e3 gnd 20f

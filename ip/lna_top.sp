@@ -1,16 +1,20 @@
-* lna_top: liawake-lna, 3 to 8 GHz wideband LNA macro.
-* Ports: vdd gnd rfin rfout en iref
+* lna_top: liawake-lna, a 3 to 8 GHz wideband LNA macro.
+* Ports: vdd gnd rfin rfout en iref (see the README's port table)
 .subckt lna_top vdd gnd rfin rfout en iref
-XIN  rfin vb1 b1 e1 c1 ld1 cd vddsw gnd lna_input
-XS2  cd out2 vb2 lp2 vddsw gnd lna_stage2
+XIN  rfin vb1 e1 c1 ld1 cd vddsw gnd lna_input
+XS2  cd out2 vb2 lp2 le2 vddsw gnd lna_stage2
 XOUT out2 rfout vb4 vddsw gnd lna_output
-XB   vdd en iref vb1 vb2 vb4 sw_n b1 gnd lna_bias
+XB   vdd en iref vb1 vb2 vb4 sw_n gnd lna_bias
 XSW  vdd vddsw sw_n gnd lna_switch
 * coils: lumped, Q = 10 at 5.5 GHz, outside the drawn core
-* Ls 0.3 nH: sets the Gm phase lag (w gm Ls ~ 1.0 at 5.5 GHz, degenerated gm)
+* Ls 0.3 nH: the Gm lag that makes the input's real part and cancels Cpi
+* (w gm Ls ~ 2 at 5.5 GHz: above R2's rule, see design note 1)
 XLS  e1 gnd coil l=0.3n
-* Ld 0.1 nH: with Cd puts f_H above the band
+* Ld 0.1 nH: with Cd (~0.55 pF) puts f_H above 20 GHz; 0.3 nH gave 0.5 dB
+* less NF at 8 GHz but S11 -7.7 dB (design note 5)
 XLD  ld1 cd coil l=0.1n
-* Lp 2 nH: shunt peaking of RL2, +3 dB at 8 GHz against stage 1's slope (R14)
+* Le2 0.4 nH: stage 2's noiseless emitter degeneration
+XLE2 le2 gnd coil l=0.4n
+* Lp 2 nH: shunt peaking of RL2 against stage 1's falling gain (R14)
 XLP  vddsw lp2 coil l=2n
 .ends lna_top
