@@ -23,7 +23,7 @@ VDD  ?= $(call corner_key,vdd)
 TEMP ?= $(call corner_key,temp)
 SIM   = signoff sim $(CONFIG) $(1) --corner $(CORNER) --at vdd=$(VDD) --at temp=$(TEMP) --samples 0
 
-.PHONY: sparams noise twotone wake check corner-known core
+.PHONY: sparams noise twotone wake check corner-known core readme-table
 
 corner-known:
 	@if [ -z "$(filter $(CORNER),$(corners))" ]; then \
@@ -56,3 +56,11 @@ check:
 
 core:
 	@echo "make core: the drawn core (layout/core.py, DRC, LVS, extraction) is not built yet; see signoff/pending" >&2; exit 2
+
+# The README's table of results is generated: it is spec/table.md of the
+# last `signoff run` (make check), spliced between the README's markers.
+TABLE := build/signoff/liawake/spec/table.md
+readme-table:
+	@test -f $(TABLE) || { echo "make: no $(TABLE); run make check first" >&2; exit 1; }
+	@awk -v t="$(TABLE)" '/<!-- results:begin/ {print; while ((getline l < t) > 0) print l; skip=1; next} /<!-- results:end/ {skip=0} !skip' README.md > README.md.new && mv README.md.new README.md
+	@echo "README.md: table of results replaced from $(TABLE)"

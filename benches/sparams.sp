@@ -3,7 +3,8 @@
 * s12_max_db (3..8 GHz), k_min mu_min (0.5..20 GHz), s21_5p5_db; and for
 * the review table: av1_3_db av1_5p5_db av1_8_db (|v(cd)/v(b1)|),
 * rin2_3_ohm with rin2_need_ohm = 10/(w Cd) at 3 GHz (R1), rezin_min_ohm
-* (0.5..20 GHz, R5), ic1_ma ic2_ma ic3_ma and the bias-node margins (R7).
+* (0.5..20 GHz, R5), rezin_8_ohm (R14), ic1_ma ic2_ma ic3_ma, the bias-node margins (R7) and
+* M4's VDS and its margin over VDSAT (m4_vds_v, m4_vds_margin_v).
 * Writes lna.s2p (Touchstone) in its run folder.
 .include ip/lna_top.sp
 vdd vdd 0 {vdd}
@@ -30,6 +31,12 @@ echo "vddsw_v = $&vsw"
 echo "margin_vb1_v = $&m1"
 echo "margin_vb2_v = $&m2"
 echo "margin_vb4_v = $&m4"
+* the output sink's headroom (review case 3): M4's VDS against its VDSAT
+let m4vds = @n.x1.xout.xm4.nsg13_hv_nmos[vds]
+let m4sat = @n.x1.xout.xm4.nsg13_hv_nmos[vdss]
+let m4mar = m4vds - m4sat
+echo "m4_vds_v = $&m4vds"
+echo "m4_vds_margin_v = $&m4mar"
 * 0.1 GHz steps: index 25 is 3 GHz, 50 is 5.5 GHz, 75 is 8 GHz
 sp lin 196 0.5e9 20e9 0
 let Rbase = 50
@@ -65,6 +72,8 @@ echo "s21_5p5_db = $&s21mid"
 echo "k_min = $&kmin"
 echo "mu_min = $&mumin"
 echo "rezin_min_ohm = $&rzmin"
+let rz8 = rzin[75]
+echo "rezin_8_ohm = $&rz8"
 * Av1 and Rin2: an ac run driven from port 1 (50 ohm source)
 ac lin 3 3e9 8e9
 let av1 = db(v(x1.cd)/v(x1.xin.b1))
