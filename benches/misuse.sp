@@ -59,7 +59,7 @@ if tend < 399.9e-9
 end
 let vddv = v(vdd)[0]
 * every HBT of x1: Q1 (8), Q2 (4, one collector and one emitter node),
-* Q3 (2, likewise), Q1R, Q2R
+* Q3 (3, likewise), Q1R, Q2R
 let vce = 0*vector(12)
 let vce[0] = vecmax(v(x1.c1)-v(x1.xin.ea))
 let vce[1] = vecmax(v(x1.c1)-v(x1.xin.eb))

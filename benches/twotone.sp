@@ -6,7 +6,7 @@
 * Prints (locked names): iip3_dbm (worse sideband, at -45 dBm, only when
 * both sidebands' im3 slopes are 3 +- 0.3), im3_slope (the sideband slope
 * farthest from 3), vce_max_v, vce_min_v (every signal-path HBT, Q1 x8,
-* Q2 x4, Q3 x2, collector pin minus emitter pin, every time point of the
+* Q2 x4, Q3 x3, collector pin minus emitter pin, every time point of the
 * -35 dBm run, the tones' switch-on at t = 0 included).
 * Also: vce_max_settled_v, vce_min_settled_v (the same over the analysed
 * 10..20 ns alone); iip3_low_dbm, iip3_high_dbm (5.2 and 5.8 GHz sidebands
@@ -63,7 +63,7 @@ foreach lev -35 -45
   end
   if $lev = -35
     * collector minus emitter at every time point: Q1 a..h, Q2 (shared
-    * nodes, 4 instances), Q3 (shared nodes, 2 instances)
+    * nodes, 4 instances), Q3 (shared nodes, 3 instances)
     let vq1a = v(x1.c1) - v(x1.xin.ea)
     let vq1b = v(x1.c1) - v(x1.xin.eb)
     let vq1c = v(x1.c1) - v(x1.xin.ec)

@@ -145,7 +145,7 @@ let ic2ma = 1000*ic2avg
 let ic3ma = 1000*ic3avg
 let irefua = 1e6*irefm
 * VCE of every HBT over the whole run: off, waking, on, sleep, re-wake
-* (Q1 x8, Q2 x4 on one emitter node, Q3 x2 on one, Q1R, Q2R)
+* (Q1 x8, Q2 x4 on one emitter node, Q3 x3 on one, Q1R, Q2R)
 let vce = 0*vector(12)
 let vce[0] = vecmax(v(x1.c1)-v(x1.xin.ea))
 let vce[1] = vecmax(v(x1.c1)-v(x1.xin.eb))
