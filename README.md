@@ -59,8 +59,8 @@ subcircuit in ip/ with the reasons for its sizes beside its devices.
 ## Results
 
 Run: `.ci/run` (`make check`: the whole `signoff run signoff/liawake.toml`)
-on a clean clone of commit 178bc21, 2026-12-23, whose circuits, benches and
-configuration are those of this commit; verdict SIGNOFF OPEN, the one open
+on clean clones of commits 178bc21 and 6c63594, 2026-12-23 (the same table
+both times; later commits changed comments and documents only); verdict SIGNOFF OPEN, the one open
 item being model_s21 (the model is not built). All on the schematic. The
 table is spec/table.md of that run, spliced in by `make readme-table`
 (generated; do not edit by hand). Slow is ss with wcs passives and HBT,

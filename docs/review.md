@@ -11,8 +11,8 @@ Runs named here:
 - **tt point**: the same at `--at vdd=1.5 --at temp=27`.
 - **mismatch**: `signoff sim ... --corner tt --at vdd=1.5 --at temp=27`
   (sparams, noise: 30 samples; twotone: 20).
-- **CI**: `.ci/run` (`make check`, the whole `signoff run`) on a clean clone
-  of commit 178bc21; its rows are the README's table.
+- **CI**: `.ci/run` (`make check`, the whole `signoff run`) on clean clones
+  of commits 178bc21 and 6c63594 (the same table); its rows are the README's table.
 
 All figures are from the schematic with estimated wire loads; nothing is
 drawn yet.
