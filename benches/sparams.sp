@@ -17,9 +17,20 @@ x1 vdd 0 rfin rfout en iref lna_top
 .control
 op
 let vsw = v(x1.vddsw)
-let ic1 = 1000*(@q.x1.xin.xq1a.qnpn13g2[ic] + @q.x1.xin.xq1b.qnpn13g2[ic] + @q.x1.xin.xq1c.qnpn13g2[ic] + @q.x1.xin.xq1d.qnpn13g2[ic] + @q.x1.xin.xq1e.qnpn13g2[ic] + @q.x1.xin.xq1f.qnpn13g2[ic] + @q.x1.xin.xq1g.qnpn13g2[ic] + @q.x1.xin.xq1h.qnpn13g2[ic])
-let ic2 = 1000*(@q.x1.xs2.xq2a.qnpn13g2[ic] + @q.x1.xs2.xq2b.qnpn13g2[ic] + @q.x1.xs2.xq2c.qnpn13g2[ic] + @q.x1.xs2.xq2d.qnpn13g2[ic])
-let ic3 = 1000*(@q.x1.xout.xq3a.qnpn13g2[ic] + @q.x1.xout.xq3b.qnpn13g2[ic] + @q.x1.xout.xq3c.qnpn13g2[ic])
+* each stage's collector current, from the one list of HBTs
+.include hbts.inc
+let ic1 = 0
+foreach q $hbt_ic1
+  let ic1 = ic1 + 1000*$q
+end
+let ic2 = 0
+foreach q $hbt_ic2
+  let ic2 = ic2 + 1000*$q
+end
+let ic3 = 0
+foreach q $hbt_ic3
+  let ic3 = ic3 + 1000*$q
+end
 let vddv = v(vdd)
 let m1 = vddv - v(x1.vb1)
 let m2 = vddv - v(x1.vb2)
@@ -81,8 +92,10 @@ let av1 = db(v(x1.cd)/v(x1.xin.b1))
 * resistor inside Cc2's cap_cmim (its node 1), over v(cd)
 let yin2 = (v(x1.cd) - v(x1.xs2.xcc2.1))/0.055/v(x1.cd)
 let rin2 = 1/real(yin2)
-* Cd: the cmim plus stage 2's input capacitance, w Cd = Im(Ycd)
-let ycd = (v(x1.cd) - v(x1.xin.xcd.1))/0.055/v(x1.cd) + yin2
+* Cd: the cmim, the wiring and stage 2's input, w Cd = Im(Ycd), Ycd the
+* admittance from cd to gnd: Ld's current (the lumped coil of lna_top)
+* over v(cd). No vector inside a device of a drawn cell (R16).
+let ycd = i(l.x1.xld.l1)/v(x1.cd)
 let rneed = 10/imag(ycd)
 let a3 = av1[0]
 let a5 = av1[1]

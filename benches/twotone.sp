@@ -5,9 +5,9 @@
 * periods (every product of the two tones sits on the 0.2 GHz grid).
 * Prints (locked names): iip3_dbm (worse sideband, at -45 dBm, only when
 * both sidebands' im3 slopes are 3 +- 0.3), im3_slope (the sideband slope
-* farthest from 3), vce_max_v, vce_min_v (every signal-path HBT, Q1 x8,
-* Q2 x4, Q3 x3, collector pin minus emitter pin, every time point of the
-* -35 dBm run, the tones' switch-on at t = 0 included).
+* farthest from 3), vce_max_v, vce_min_v (every HBT of benches/hbts.inc,
+* collector pin minus emitter pin, every time point of the -35 dBm run,
+* the tones' switch-on at t = 0 included).
 * Also: vce_max_settled_v, vce_min_settled_v (the same over the analysed
 * 10..20 ns alone); iip3_low_dbm, iip3_high_dbm (5.2 and 5.8 GHz sidebands
 * at -45 dBm); iip3_low_35_dbm, iip3_high_35_dbm (at -35 dBm);
@@ -36,6 +36,7 @@ rs src rfin 50
 rl rfout 0 50
 x1 vdd 0 rfin rfout en iref lna_top
 .control
+.include hbts.inc
 * DFT settings: grid dt, 5 ns periods of n points; 10..20 ns analysed
 let dt = 0.25e-12
 let n = 5e-9/dt
@@ -50,7 +51,7 @@ foreach lev -35 -45
   alterparam pdbm = $lev
   reset
   if $lev = -35
-    save v(src) v(rfout) v(x1.c1) v(x1.xin.ea) v(x1.xin.eb) v(x1.xin.ec) v(x1.xin.ed) v(x1.xin.ee) v(x1.xin.ef) v(x1.xin.eg) v(x1.xin.eh) v(x1.out2) v(x1.xs2.e2) v(x1.vddsw) v(x1.xout.e3)
+    save v(src) v(rfout) $hbt_nodes
   else
     save v(src) v(rfout)
   end
@@ -62,26 +63,15 @@ foreach lev -35 -45
     echo "twotone: transient at $lev dBm stopped at $&tend s"
   end
   if $lev = -35
-    * collector minus emitter at every time point: Q1 a..h, Q2 (shared
-    * nodes, 4 instances), Q3 (shared nodes, 3 instances)
-    let vq1a = v(x1.c1) - v(x1.xin.ea)
-    let vq1b = v(x1.c1) - v(x1.xin.eb)
-    let vq1c = v(x1.c1) - v(x1.xin.ec)
-    let vq1d = v(x1.c1) - v(x1.xin.ed)
-    let vq1e = v(x1.c1) - v(x1.xin.ee)
-    let vq1f = v(x1.c1) - v(x1.xin.ef)
-    let vq1g = v(x1.c1) - v(x1.xin.eg)
-    let vq1h = v(x1.c1) - v(x1.xin.eh)
-    let vq2 = v(x1.out2) - v(x1.xs2.e2)
-    let vq3 = v(x1.vddsw) - v(x1.xout.e3)
-    * over the whole run (the tones switch on at t = 0, as a burst does),
-    * and over the analysed 10..20 ns alone (steady state)
+    * collector minus emitter at every time point, every HBT of
+    * benches/hbts.inc, over the whole run (the tones switch on at t = 0,
+    * as a burst does) and over the analysed 10..20 ns alone (steady state)
     let late = time ge 10e-9
-    let vcemax = vecmax(vq1a)
-    let vcemin = vecmin(vq1a)
-    let ssmax = vecmax(vq1a - 10*(1 - late))
-    let ssmin = vecmin(vq1a + 10*(1 - late))
-    foreach q vq1b vq1c vq1d vq1e vq1f vq1g vq1h vq2 vq3
+    let vcemax = -10
+    let vcemin = 10
+    let ssmax = -10
+    let ssmin = 10
+    foreach q $hbt_vce
       if vecmax($q) > vcemax
         let vcemax = vecmax($q)
       end

@@ -42,20 +42,10 @@ vs src 0 dc 0 sin(0 6.3246m 5.5g)
 rs src rfin 50
 rl rfout 0 50
 x1 vdd 0 rfin rfout en iref lna_top
-* save only what the figures use: tone, supply, en, the HBT pins, Ic
-.save v(en) v(src) v(rfout) v(vdd) i(vdd) i(viref)
-.save v(x1.c1) v(x1.xin.ea) v(x1.xin.eb) v(x1.xin.ec) v(x1.xin.ed)
-.save v(x1.xin.ee) v(x1.xin.ef) v(x1.xin.eg) v(x1.xin.eh)
-.save v(x1.out2) v(x1.xs2.e2) v(x1.vddsw) v(x1.xout.e3)
-.save v(x1.vb1) v(x1.xb.xe1) v(x1.vb2) v(x1.xb.xe2)
-.save @q.x1.xin.xq1a.qnpn13g2[ic] @q.x1.xin.xq1b.qnpn13g2[ic]
-.save @q.x1.xin.xq1c.qnpn13g2[ic] @q.x1.xin.xq1d.qnpn13g2[ic]
-.save @q.x1.xin.xq1e.qnpn13g2[ic] @q.x1.xin.xq1f.qnpn13g2[ic]
-.save @q.x1.xin.xq1g.qnpn13g2[ic] @q.x1.xin.xq1h.qnpn13g2[ic]
-.save @q.x1.xs2.xq2a.qnpn13g2[ic] @q.x1.xs2.xq2b.qnpn13g2[ic]
-.save @q.x1.xs2.xq2c.qnpn13g2[ic] @q.x1.xs2.xq2d.qnpn13g2[ic]
-.save @q.x1.xout.xq3a.qnpn13g2[ic] @q.x1.xout.xq3b.qnpn13g2[ic] @q.x1.xout.xq3c.qnpn13g2[ic]
 .control
+* save only what the figures use (after each reset, which clears the list):
+* tone, supply, en, and the HBT pins and collector currents (benches/hbts.inc)
+.include hbts.inc
 * grid: 32 points a 5.5 GHz period; the grid step is also the largest time
 * step, so the tone is resolved (see the head of this file for its error)
 let f0 = 5.5e9
@@ -65,22 +55,15 @@ let dt = 1/f0/np
 * ---------------- 1. reference run: on from t=0 ----------------
 alterparam ena=1
 reset
+save v(en) v(src) v(rfout) v(vdd) i(vdd) i(viref) $hbt_nodes $hbt_ic1 $hbt_ic2 $hbt_ic3
 tran $&dt 150n 0 $&dt
 * VCE of every HBT, from its pins (collector node minus emitter node)
-let vce = 0*vector(12)
-let vce[0] = vecmax(v(x1.c1)-v(x1.xin.ea))
-let vce[1] = vecmax(v(x1.c1)-v(x1.xin.eb))
-let vce[2] = vecmax(v(x1.c1)-v(x1.xin.ec))
-let vce[3] = vecmax(v(x1.c1)-v(x1.xin.ed))
-let vce[4] = vecmax(v(x1.c1)-v(x1.xin.ee))
-let vce[5] = vecmax(v(x1.c1)-v(x1.xin.ef))
-let vce[6] = vecmax(v(x1.c1)-v(x1.xin.eg))
-let vce[7] = vecmax(v(x1.c1)-v(x1.xin.eh))
-let vce[8] = vecmax(v(x1.out2)-v(x1.xs2.e2))
-let vce[9] = vecmax(v(x1.vddsw)-v(x1.xout.e3))
-let vce[10] = vecmax(v(x1.vb1)-v(x1.xb.xe1))
-let vce[11] = vecmax(v(x1.vb2)-v(x1.xb.xe2))
-let refvce = vecmax(vce)
+let refvce = -10
+foreach q $hbt_vce
+  if vecmax($q) gt refvce
+    let refvce = vecmax($q)
+  end
+end
 * linearize makes a new plot: carry the scalars over as variables
 set s_refvce = "$&refvce"
 linearize v(src) v(rfout)
@@ -118,6 +101,7 @@ destroy all
 * ---------------- 2. wake run: from en low, iref stopped ----------------
 alterparam ena=0
 reset
+save v(en) v(src) v(rfout) v(vdd) i(vdd) i(viref) $hbt_nodes $hbt_ic1 $hbt_ic2 $hbt_ic3
 tran $&dt 1150n 0 $&dt
 let refvce = $s_refvce
 * en's 50 % points
@@ -128,13 +112,18 @@ meas tran t50b when v(en)=$&vh rise=2
 * period; the iref pin's current counts in the power (plan)
 meas tran ivdd avg i(vdd) from=400n to=500n
 meas tran irefm avg i(viref) from=400n to=500n
-let ic1v = @q.x1.xin.xq1a.qnpn13g2[ic] + @q.x1.xin.xq1b.qnpn13g2[ic]
-let ic1v = ic1v + @q.x1.xin.xq1c.qnpn13g2[ic] + @q.x1.xin.xq1d.qnpn13g2[ic]
-let ic1v = ic1v + @q.x1.xin.xq1e.qnpn13g2[ic] + @q.x1.xin.xq1f.qnpn13g2[ic]
-let ic1v = ic1v + @q.x1.xin.xq1g.qnpn13g2[ic] + @q.x1.xin.xq1h.qnpn13g2[ic]
-let ic2v = @q.x1.xs2.xq2a.qnpn13g2[ic] + @q.x1.xs2.xq2b.qnpn13g2[ic]
-let ic2v = ic2v + @q.x1.xs2.xq2c.qnpn13g2[ic] + @q.x1.xs2.xq2d.qnpn13g2[ic]
-let ic3v = @q.x1.xout.xq3a.qnpn13g2[ic] + @q.x1.xout.xq3b.qnpn13g2[ic] + @q.x1.xout.xq3c.qnpn13g2[ic]
+let ic1v = 0
+foreach q $hbt_ic1
+  let ic1v = ic1v + $q
+end
+let ic2v = 0
+foreach q $hbt_ic2
+  let ic2v = ic2v + $q
+end
+let ic3v = 0
+foreach q $hbt_ic3
+  let ic3v = ic3v + $q
+end
 meas tran ic1avg avg ic1v from=400n to=500n
 meas tran ic2avg avg ic2v from=400n to=500n
 meas tran ic3avg avg ic3v from=400n to=500n
@@ -144,30 +133,50 @@ let ic1ma = 1000*ic1avg
 let ic2ma = 1000*ic2avg
 let ic3ma = 1000*ic3avg
 let irefua = 1e6*irefm
-* VCE of every HBT over the whole run: off, waking, on, sleep, re-wake
-* (Q1 x8, Q2 x4 on one emitter node, Q3 x3 on one, Q1R, Q2R)
-let vce = 0*vector(12)
-let vce[0] = vecmax(v(x1.c1)-v(x1.xin.ea))
-let vce[1] = vecmax(v(x1.c1)-v(x1.xin.eb))
-let vce[2] = vecmax(v(x1.c1)-v(x1.xin.ec))
-let vce[3] = vecmax(v(x1.c1)-v(x1.xin.ed))
-let vce[4] = vecmax(v(x1.c1)-v(x1.xin.ee))
-let vce[5] = vecmax(v(x1.c1)-v(x1.xin.ef))
-let vce[6] = vecmax(v(x1.c1)-v(x1.xin.eg))
-let vce[7] = vecmax(v(x1.c1)-v(x1.xin.eh))
-let vce[8] = vecmax(v(x1.out2)-v(x1.xs2.e2))
-let vce[9] = vecmax(v(x1.vddsw)-v(x1.xout.e3))
-let vce[10] = vecmax(v(x1.vb1)-v(x1.xb.xe1))
-let vce[11] = vecmax(v(x1.vb2)-v(x1.xb.xe2))
-let q1lo = 0
-let q1hi = 7
-let vq1 = vecmax(vce[q1lo , q1hi])
-let vq2 = vce[8]
-let vq3 = vce[9]
-let vq1r = vce[10]
-let vq2r = vce[11]
+* VCE of every HBT over the whole run: off, waking, on, sleep, re-wake,
+* the highest of each stage (Q1 x16, Q2, Q3, Q1R, Q2R: benches/hbts.inc)
+let vq_q1 = -10
+let vq_q2 = -10
+let vq_q3 = -10
+let vq_q1r = -10
+let vq_q2r = -10
+foreach q $hbt_vce_q1
+  if vecmax($q) gt vq_q1
+    let vq_q1 = vecmax($q)
+  end
+end
+foreach q $hbt_vce_q2
+  if vecmax($q) gt vq_q2
+    let vq_q2 = vecmax($q)
+  end
+end
+foreach q $hbt_vce_q3
+  if vecmax($q) gt vq_q3
+    let vq_q3 = vecmax($q)
+  end
+end
+foreach q $hbt_vce_q1r
+  if vecmax($q) gt vq_q1r
+    let vq_q1r = vecmax($q)
+  end
+end
+foreach q $hbt_vce_q2r
+  if vecmax($q) gt vq_q2r
+    let vq_q2r = vecmax($q)
+  end
+end
+let vq1 = vq_q1
+let vq2 = vq_q2
+let vq3 = vq_q3
+let vq1r = vq_q1r
+let vq2r = vq_q2r
+let vcemax = vq1
+foreach v vq2 vq3 vq1r vq2r
+  if $v gt vcemax
+    let vcemax = $v
+  end
+end
 * the reference run (on from t=0) counts too
-let vcemax = vecmax(vce)
 if refvce gt vcemax
   let vcemax = refvce
 end

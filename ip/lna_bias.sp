@@ -53,11 +53,12 @@ XMP4 vb4 pg vdd vdd sg13_hv_pmos w=40u l=1u ng=4
 * --- replicas -----------------------------------------------------------
 * Q1R: one Nx=1 instance at 1/16 of Q1's current, so the current density
 * (0.31 mA per Nx) and the heat per instance match Q1's (note N1);
-* RB1R = 16 RB1 copies the base drop; RE1R = 16 (RE1/8 + Ls's 1.0 ohm)
-* = 23 ohm copies the emitter drop; so xb1 is the voltage b1 must reach
+* RB1R = 16 RB1 copies the base drop; RE1R = 16 (RE1/16 + strap 0.3 +
+* Ls's 1.04 ohm) = 27.8 ohm copies the emitter drop (R19); so xb1 is the
+* voltage b1 must reach
 XQ1R vb1 xb1 xe1 gnd npn13G2 Nx=1
 XRB1R vb1 xb1 gnd rppd w=1u l=124u
-XRE1R xe1 gnd gnd rsil w=1u l=2u
+XRE1R xe1 gnd gnd rsil w=1u l=2.7u
 * 1 pF across RB1R shorts its noise at RF (32 kohm would add 23 nV/rtHz)
 XCB1R vb1 xb1 cap_cmim w=26u l=26u
 * vb1 decoupling 2 pF: filters the replica's noise; 6 ns to fill at 312 uA

@@ -8,7 +8,7 @@
 * ZL = RC1 || (Rd + jw Ld + 1/(jw Cd)). Gm ZL lags by 90 + phi degrees:
 * G ~ w (Ccb + Cpi) cot(phi) is the noiseless real part (Cd/(Gm Ccb) in
 * series form) and the Miller term turns inductive enough to cancel Cpi.
-* Typical Q1 current 5 mA (8 x 0.63 mA), set by the replica in lna_bias.
+* Typical Q1 current 5 mA (16 x 0.31 mA), set by the replica in lna_bias.
 .subckt lna_input rfin vb1 e1 c1 ld1 cd vddsw gnd
 * DC block: 5 pF, 10.6 ohm at 3 GHz; RB1 (Cin + Cpi) ~ 10 ns at wake
 XCIN  rfin b1  cap_cmim w=57.7u l=57.7u
@@ -17,26 +17,43 @@ XCIN  rfin b1  cap_cmim w=57.7u l=57.7u
 XRB1  vb1 b1 gnd rppd w=1u l=7.5u
 * Cfb 150 fF: with Q1's own ~15 fF it makes Ccb; more lowers Av1 and Re[Zin]
 XCFB  b1 c1 cap_cmim w=10u l=10u
-* Q1: 8 separate Nx=2 instances (not m=) for the common-centroid layout;
-* 0.31 mA per Nx (fT ~ 200 GHz), rb ~ 7 ohm in all
-XQ1A c1 b1 ea gnd npn13G2 Nx=2
-XQ1B c1 b1 eb gnd npn13G2 Nx=2
-XQ1C c1 b1 ec gnd npn13G2 Nx=2
-XQ1D c1 b1 ed gnd npn13G2 Nx=2
-XQ1E c1 b1 ee gnd npn13G2 Nx=2
-XQ1F c1 b1 ef gnd npn13G2 Nx=2
-XQ1G c1 b1 eg gnd npn13G2 Nx=2
-XQ1H c1 b1 eh gnd npn13G2 Nx=2
-* RE1: 3.1 ohm ballast per instance (0.4 ohm in all) shares current and
+* Q1: 16 separate Nx=1 instances (not m=), the kit's drawn npn13G2 cell
+* having Nx=1 only; 4 x 4 common centroid in the layout; 0.31 mA per Nx
+* (fT ~ 200 GHz), rb ~ 7 ohm in all
+XQ1A c1 b1 ea gnd npn13G2 Nx=1
+XQ1B c1 b1 eb gnd npn13G2 Nx=1
+XQ1C c1 b1 ec gnd npn13G2 Nx=1
+XQ1D c1 b1 ed gnd npn13G2 Nx=1
+XQ1E c1 b1 ee gnd npn13G2 Nx=1
+XQ1F c1 b1 ef gnd npn13G2 Nx=1
+XQ1G c1 b1 eg gnd npn13G2 Nx=1
+XQ1H c1 b1 eh gnd npn13G2 Nx=1
+XQ1I c1 b1 ei gnd npn13G2 Nx=1
+XQ1J c1 b1 ej gnd npn13G2 Nx=1
+XQ1K c1 b1 ek gnd npn13G2 Nx=1
+XQ1L c1 b1 el gnd npn13G2 Nx=1
+XQ1M c1 b1 em gnd npn13G2 Nx=1
+XQ1N c1 b1 en gnd npn13G2 Nx=1
+XQ1O c1 b1 eo gnd npn13G2 Nx=1
+XQ1P c1 b1 ep gnd npn13G2 Nx=1
+* RE1: 6.2 ohm ballast per instance (0.39 ohm in all) shares current and
 * heat between instances; more would cut the Gm lag that the match needs
-XRE1A ea e1 gnd rsil w=4u l=0.5u
-XRE1B eb e1 gnd rsil w=4u l=0.5u
-XRE1C ec e1 gnd rsil w=4u l=0.5u
-XRE1D ed e1 gnd rsil w=4u l=0.5u
-XRE1E ee e1 gnd rsil w=4u l=0.5u
-XRE1F ef e1 gnd rsil w=4u l=0.5u
-XRE1G eg e1 gnd rsil w=4u l=0.5u
-XRE1H eh e1 gnd rsil w=4u l=0.5u
+XRE1A ea e1 gnd rsil w=2u l=0.5u
+XRE1B eb e1 gnd rsil w=2u l=0.5u
+XRE1C ec e1 gnd rsil w=2u l=0.5u
+XRE1D ed e1 gnd rsil w=2u l=0.5u
+XRE1E ee e1 gnd rsil w=2u l=0.5u
+XRE1F ef e1 gnd rsil w=2u l=0.5u
+XRE1G eg e1 gnd rsil w=2u l=0.5u
+XRE1H eh e1 gnd rsil w=2u l=0.5u
+XRE1I ei e1 gnd rsil w=2u l=0.5u
+XRE1J ej e1 gnd rsil w=2u l=0.5u
+XRE1K ek e1 gnd rsil w=2u l=0.5u
+XRE1L el e1 gnd rsil w=2u l=0.5u
+XRE1M em e1 gnd rsil w=2u l=0.5u
+XRE1N en e1 gnd rsil w=2u l=0.5u
+XRE1O eo e1 gnd rsil w=2u l=0.5u
+XRE1P ep e1 gnd rsil w=2u l=0.5u
 * RC1 98 ohm resistive feed (never a choke, R4): 0.5 V at 5 mA keeps
 * VCE1 >= 0.7 V at 1.35 V; 210 ohm saturated Q1 (design note 2)
 XRC1  vddsw c1 gnd rsil w=2u l=27u
@@ -45,9 +62,11 @@ XRC1  vddsw c1 gnd rsil w=2u l=27u
 XRD   c1 ld1 gnd rsil w=10u l=1.5u
 * Cd: 340 fF of cmim; stage 2's input through Cc2 adds ~0.2 pF
 XCD   cd gnd cap_cmim w=15u l=15u
-* wire loads (estimated wiring capacitance; remove once drawn)
-CW_B1 b1 gnd 10f
-CW_C1 c1 gnd 10f
-CW_E1 e1 gnd 5f
-CW_CD cd gnd 10f
+* wire loads: a first placement's estimates (the plan's budgets for the
+* drawn core), kept until extraction supplies them (LVS refuses ideal parts)
+CW_B1 b1 gnd 40f
+CW_BC b1 c1 10f
+CW_C1 c1 gnd 30f
+CW_E1 e1 gnd 25f
+CW_CD cd gnd 30f
 .ends lna_input

@@ -9,7 +9,10 @@ XSW  vdd vddsw sw_n gnd lna_switch
 * coils: lumped, Q = 10 at 5.5 GHz, outside the drawn core
 * Ls 0.3 nH: the Gm lag that makes the input's real part and cancels Cpi
 * (w gm Ls ~ 2 at 5.5 GHz: above R2's rule, see design note 1)
-XLS  e1 gnd coil l=0.3n
+XLS  e1s gnd coil l=0.3n
+* the emitter strap from Q1's array to Ls's port: 0.3 ohm, a first
+* placement's estimate (R19); RE1R in lna_bias copies it
+RSTRAP e1 e1s 0.3
 * Ld 0.1 nH: with Cd (~0.55 pF) puts f_H above 20 GHz; 0.3 nH gave 0.5 dB
 * less NF at 8 GHz but S11 -7.7 dB (design note 5)
 XLD  ld1 cd coil l=0.1n

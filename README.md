@@ -144,6 +144,6 @@ slow: 1.35 V, 85 C; fast: 1.65 V, -40 C). Each target runs one bench through
 - signoff/liawake.toml: the configuration; signoff/liawake.limits.toml is
   the lock's equal copy; signoff/pending is the open list.
 - tests/faults/: planted faults, each a patch applied to a copy by signoff.
-- docs/design-notes.md: each design failure met, with cause and fix;
-  docs/review.md: the plan's review findings R1..R15, N1 and what shows
+- doc/design-notes.md: each design failure met, with cause and fix;
+  doc/review.md: the plan's review findings R1..R15, N1 and what shows
   them; doc/design_review.rst: the cases of the second review that held.
