@@ -5,7 +5,12 @@
 #   make noise CORNER=fast             noise figure from .noise
 #   make twotone                       IIP3, tones at 5.4 and 5.6 GHz
 #   make wake                          wake-up time and power (wake), off current (off)
-#   make check                         the whole sign-off: signoff run, then signoff/pending
+#   make gds                           draws the core (layout/core.py): build/gds/lna_input.gds, lna_bias.gds
+#   make core                          draws, checks the core (signoff/core.toml: drc, lvs, pex, its rows),
+#                                      then sparams on the extracted netlists at CORNER
+#   make extracted                     draws, extracts both cells (signoff extract) and merges lna_bias's fingers
+#   make png                           the drawn cells' pictures in doc/ (committed)
+#   make check                         draws, then the whole sign-off (core, then the macro), then signoff/pending
 #
 # CORNER is one of the corners of signoff/liawake.limits.toml (default tt);
 # VDD and TEMP default to that corner's own supply and temperature.
@@ -23,7 +28,7 @@ VDD  ?= $(call corner_key,vdd)
 TEMP ?= $(call corner_key,temp)
 SIM   = signoff sim $(CONFIG) $(1) --corner $(CORNER) --at vdd=$(VDD) --at temp=$(TEMP) --samples 0
 
-.PHONY: sparams noise twotone wake check corner-known core readme-table
+.PHONY: sparams noise twotone wake check corner-known core gds extracted png kit-known readme-table
 
 corner-known:
 	@if [ -z "$(filter $(CORNER),$(corners))" ]; then \
@@ -31,31 +36,64 @@ corner-known:
 	@if [ -z "$(VDD)" ] || [ -z "$(TEMP)" ]; then \
 	  echo "make: no supply or temperature for CORNER '$(CORNER)' in $(LIMITS)" >&2; exit 2; fi
 
-sparams: corner-known
+sparams: corner-known extracted
 	$(call SIM,sparams)
 	@run=$$(ls -d build/signoff/liawake.sim.sparams/spec/sparams/$(CORNER)_*/ | head -n 1); \
 	 test -f "$$run/lna.s2p" || { echo "make: the sparams run left no Touchstone file in $$run" >&2; exit 1; }; \
 	 cp "$$run/lna.s2p" build/lna_$(CORNER)_$(VDD)V_$(TEMP)C.s2p && echo "Touchstone: build/lna_$(CORNER)_$(VDD)V_$(TEMP)C.s2p"
 
-noise: corner-known
+noise: corner-known extracted
 	$(call SIM,noise)
 
-twotone: corner-known
+twotone: corner-known extracted
 	$(call SIM,twotone)
 
-wake: corner-known
+wake: corner-known extracted
 	$(call SIM,wake)
 	$(call SIM,off)
 
-# the test command: the whole sign-off (its last line is the verdict), then
-# the open list; the model's Zin tests join here once the model exists
-check:
-	@status=0; signoff run $(CONFIG) || status=$$?; \
+# the test command: draw the core, sign off the core (drc, lvs, pex and its
+# block rows), then the whole macro (its last line is the verdict), then the
+# open list; the model's Zin tests join here once the model exists
+check: extracted
+	@status=0; signoff run signoff/core.toml || status=$$?; \
+	 signoff run $(CONFIG) || status=$$?; \
 	 echo "--- signoff/pending: what is not met or not built yet ---"; \
 	 cat signoff/pending || status=1; exit $$status
 
-core:
-	@echo "make core: the drawn core (layout/core.py, DRC, LVS, extraction) is not built yet; see signoff/pending" >&2; exit 2
+# The drawn core: one KLayout script writes both cells' GDS (never committed)
+KLAYOUT_PATH_KIT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+GDS := build/gds/lna_input.gds build/gds/lna_bias.gds
+
+kit-known:
+	@command -v klayout >/dev/null 2>&1 || { echo "make: klayout is not on PATH; the core is drawn by layout/core.py in KLayout" >&2; exit 2; }
+	@test -n "$(PDK_ROOT)" && test -d "$(KLAYOUT_PATH_KIT)" && test -f "$(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds" || \
+	  { echo "make: the IHP SG13G2 kit is not under PDK_ROOT ('$(PDK_ROOT)'): need $(KLAYOUT_PATH_KIT) and libs.ref/sg13g2_pr/gds/sg13g2_pr.gds" >&2; exit 2; }
+
+gds: kit-known
+	@mkdir -p build/gds && rm -f $(GDS)
+	KLAYOUT_PATH=$(KLAYOUT_PATH_KIT) klayout -zz -r layout/core.py > build/gds/core.log 2>&1 || \
+	  { cat build/gds/core.log >&2; echo "make: layout/core.py failed" >&2; exit 1; }
+	@grep '^core.py:' build/gds/core.log
+	@for f in $(GDS); do test -s $$f || { echo "make: layout/core.py left no $$f" >&2; exit 1; }; done
+
+# The netlists that the macro's benches simulate: signoff's extraction of
+# both drawn cells (Magic, capacitance only), and lna_bias's with each MOS's
+# fingers merged back into one device (layout/merge_fingers.py: Magic makes
+# a device of every finger, which made the transients ~3x slower)
+extracted: gds
+	signoff extract signoff/core.toml lna_input lna_bias
+	python3 layout/merge_fingers.py build/extracted/lna_bias.spice build/extracted/lna_bias.merged.spice
+
+# the committed pictures of the drawn cells (doc/lna_input.png, doc/lna_bias.png)
+png: gds
+	KLAYOUT_PATH=$(KLAYOUT_PATH_KIT) klayout -zz -r layout/png.py
+
+# make core: draw, then drc, lvs, pex and the two block rows of the core,
+# then the sparams bench on the extracted netlists at CORNER
+core: corner-known extracted
+	signoff run signoff/core.toml
+	$(call SIM,sparams)
 
 # The README's table of results is generated: it is spec/table.md of the
 # last `signoff run` (make check), spliced between the README's markers.

@@ -2,7 +2,9 @@
 * Prints (locked names): wake_ns wake_gain_db settled_db vce_max_v power_mw
 * ic1_ma ic2_ma ic3_ma; and for the review table: wake1_ns wake2_ns (each
 * edge), end1_db end2_db (gain over each on period's last 50 ns),
-* ref_settled_db, vce_q1_v vce_q2_v vce_q3_v vce_q1r_v vce_q2r_v, iref_ua.
+* ref_settled_db, vce_q1_v vce_q2_v vce_q3_v vce_q1r_v vce_q2r_v, iref_ua;
+* and for the datasheet idd_settle_ns (the supply current's settling to 1 %
+* after the first edge, averaged over each tone period).
 *
 * Two transients, same corner, supply, temperature and tone:
 * 1. reference: en and iref on from t=0 (an en-high operating point), 150 ns;
@@ -193,7 +195,7 @@ echo "ic2_ma = $&ic2ma"
 echo "ic3_ma = $&ic3ma"
 set s_t50a = "$&t50a"
 set s_t50b = "$&t50b"
-linearize v(rfout)
+linearize v(rfout) i(vdd)
 let ain = $s_ain
 let fdb = $s_fdb
 let refset = $s_refset
@@ -212,6 +214,18 @@ let ao = 2/np*sqrt((cs[ia , ib]-cs[ja , jb])^2 + (sn[ia , ib]-sn[ja , jb])^2)
 * (1e-9: no log of zero if the output is exactly flat)
 let gdb = 20*log10(ao/ain + 1e-9)
 let te = time[ia , ib]
+* the supply current over one tone period (the tone's ripple averaged out):
+* idd_settle_ns is en's first 50 % point to the last window, within the
+* first on period, more than 1 % from its mean over 400..500 ns
+let ci = avg(-i(vdd))*(k+1)
+let iw = (ci[ia , ib]-ci[ja , jb])/np
+let m4 = floor(400n/dt+0.5) - np
+let m5 = floor(500n/dt+0.5) - np
+let ifin = mean(iw[m4 , m5])
+let ma = ceil(t50a/dt)
+let iout = abs(iw[ma , m5] - ifin) gt 0.01*ifin
+let iset = 1e9*(vecmax(iout*te[ma , m5]) - t50a)
+echo "idd_settle_ns = $&iset"
 *
 * one on period at a time: windows that start at or after en's 50 % point
 * and end by the period's end (en's next fall starts at 500 and 1050 ns)

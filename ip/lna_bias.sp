@@ -53,21 +53,21 @@ XMP4 vb4 pg vdd vdd sg13_hv_pmos w=40u l=1u ng=4
 * --- replicas -----------------------------------------------------------
 * Q1R: one Nx=1 instance at 1/16 of Q1's current, so the current density
 * (0.31 mA per Nx) and the heat per instance match Q1's (note N1);
-* RB1R = 16 RB1 copies the base drop; RE1R = 16 (RE1/16 + strap 0.3 +
-* Ls's 1.04 ohm) = 27.8 ohm copies the emitter drop (R19); so xb1 is the
-* voltage b1 must reach
+* RB1R = 16 RB1 copies the base drop; RE1R = 16 (RE1/16 + strap and via
+* farms 0.27 + Ls's 1.04 ohm) = 27.2 ohm copies the emitter drop (R19);
+* so xb1 is the voltage b1 must reach
 XQ1R vb1 xb1 xe1 gnd npn13G2 Nx=1
 XRB1R vb1 xb1 gnd rppd w=1u l=124u
-XRE1R xe1 gnd gnd rsil w=1u l=2.7u
+XRE1R xe1 gnd gnd rsil w=1u l=2.6u
 * 1 pF across RB1R shorts its noise at RF (32 kohm would add 23 nV/rtHz)
 XCB1R vb1 xb1 cap_cmim w=26u l=26u
 * vb1 decoupling 2 pF: filters the replica's noise; 6 ns to fill at 312 uA
 XCV1 vb1 gnd cap_cmim w=36.5u l=36.5u
 * Q2R: Nx=1 at 1/16 of Q2's 5 mA (0.31 mA per Nx, Q2's density);
-* RB2R = 16 RB2 (80 kohm); RE2R = 16 (RE2 + Le2's 1.4 ohm) = 225 ohm
+* RB2R = 16 RB2 (80 kohm); RE2R = 16 (RE2 + Le2's 1.9 ohm) = 94 ohm
 XQ2R vb2 xb2 xe2 gnd npn13G2 Nx=1
 XRB2R vb2 xb2 gnd rppd w=1u l=306u
-XRE2R xe2 gnd gnd rsil w=1u l=31.2u
+XRE2R xe2 gnd gnd rsil w=1u l=12.3u
 XCB2R vb2 xb2 cap_cmim w=26u l=26u
 XCV2 vb2 gnd cap_cmim w=26u l=26u
 * M4R: 6.3 um against the output sink M4's 600 um; at M4's lower VDS
@@ -97,9 +97,6 @@ XMPU sw_n y vdd vdd sg13_hv_pmos w=200u l=0.45u ng=20
 * kicks Q2's base down through Cc2 while the rail is still high; slower,
 * Q1's current decays before the rail has gone
 XPSW sw_n en vdd vdd sg13_hv_pmos w=160u l=0.45u ng=16
-* wire loads (estimated wiring capacitance)
-CW_VB1 vb1 gnd 20f
-CW_VB2 vb2 gnd 20f
-CW_VB4 vb4 gnd 50f
-CW_SWN sw_n gnd 50f
+* No wire loads: this cell is drawn (layout/core.py), and its extraction
+* supplies them
 .ends lna_bias

@@ -10,8 +10,10 @@
 * series form) and the Miller term turns inductive enough to cancel Cpi.
 * Typical Q1 current 5 mA (16 x 0.31 mA), set by the replica in lna_bias.
 .subckt lna_input rfin vb1 e1 c1 ld1 cd vddsw gnd
-* DC block: 5 pF, 10.6 ohm at 3 GHz; RB1 (Cin + Cpi) ~ 10 ns at wake
-XCIN  rfin b1  cap_cmim w=57.7u l=57.7u
+* DC block: 5 pF, 10.6 ohm at 3 GHz; RB1 (Cin + Cpi) ~ 10 ns at wake;
+* top plate (first) on b1: the Metal5 bottom plate's ~30 fF to substrate
+* lands on rfin, not on b1 (layout/core.py)
+XCIN  b1 rfin  cap_cmim w=57.7u l=57.7u
 * base feed 2 kohm: ~0.1 dB of NF and 0.5 mS of Re[Yin] (1.5 kohm cost
 * 0.04 dB more at 8 GHz); the replica copies its drop (RB1R = 16 RB1)
 XRB1  vb1 b1 gnd rppd w=1u l=7.5u
@@ -60,13 +62,11 @@ XRC1  vddsw c1 gnd rsil w=2u l=27u
 * Rd 2 ohm: damps the Ld-Cd branch, so Re[Zin] > 0 up to 20 GHz (R5);
 * 10 ohm made ZL lead and the input capacitive (design note 1)
 XRD   c1 ld1 gnd rsil w=10u l=1.5u
-* Cd: 340 fF of cmim; stage 2's input through Cc2 adds ~0.2 pF
-XCD   cd gnd cap_cmim w=15u l=15u
-* wire loads: a first placement's estimates (the plan's budgets for the
-* drawn core), kept until extraction supplies them (LVS refuses ideal parts)
-CW_B1 b1 gnd 40f
-CW_BC b1 c1 10f
-CW_C1 c1 gnd 30f
-CW_E1 e1 gnd 25f
-CW_CD cd gnd 30f
+* Cd: 300 fF of cmim; stage 2's input through Cc2 adds ~0.25 pF, the
+* wiring ~30 fF. 340 fF with stage 2's coil degeneration left S11 -9.9 dB at fast,
+* 1.35 V, -40 C and 0.1 dB more NF at 8 GHz (design note 18)
+XCD   cd gnd cap_cmim w=14u l=14u
+* No wire loads: this cell is drawn (layout/core.py), and its extraction
+* supplies them (b1 36.5 fF, b1-c1 2.1, c1 28.8, e1 23.8, cd 4.6 fF; the
+* margin was bought with 40, 10, 30, 25 and 30 fF, design note 18)
 .ends lna_input

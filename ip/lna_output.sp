@@ -18,9 +18,11 @@ XQ3C vddsw b3 e3 gnd npn13G2 Nx=6
 * M4: hv NMOS sink, 8 mA; 600 um keeps it saturated at VDS ~ 0.45 V
 * (1.35 V, -40 C); mirrored from M4R in lna_bias
 XM4  e3 vb4 gnd gnd sg13_hv_nmos w=600u l=0.45u ng=60
-* RO 10 ohm: makes the output lossy at low frequency (mu >= 1 at 0.5 GHz,
-* design note 6) and S22 better in band, for 1 dB of gain
-XRO  e3 eo gnd rsil w=4u l=4.5u
+* RO 15 ohm: makes the output lossy at low frequency (mu >= 1 at 0.5 GHz,
+* design note 6) and S22 better in band, for 1.5 dB of gain; 10 ohm left
+* mu 1.03 at fast, 1.35 V, -40 C once stage 2's gain below the band rose
+* with its coil degeneration (design note 18)
+XRO  e3 eo gnd rsil w=4u l=7.36u
 * Cout 5 pF: 5.8 ohm at 5.5 GHz
 XCOUT eo rfout cap_cmim w=57.7u l=57.7u
 * wire loads (estimated wiring capacitance)

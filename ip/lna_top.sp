@@ -10,14 +10,22 @@ XSW  vdd vddsw sw_n gnd lna_switch
 * Ls 0.3 nH: the Gm lag that makes the input's real part and cancels Cpi
 * (w gm Ls ~ 2 at 5.5 GHz: above R2's rule, see design note 1)
 XLS  e1s gnd coil l=0.3n
-* the emitter strap from Q1's array to Ls's port: 0.3 ohm, a first
-* placement's estimate (R19); RE1R in lna_bias copies it
-RSTRAP e1 e1s 0.3
+* the emitter strap from Q1's array to Ls's port as drawn: 0.27 ohm, the
+* worst strap (0.032 ohm, TopMetal1) plus the worst via farms (0.234 ohm),
+* which layout/core.py prints; extraction is capacitance only, so it stands
+* here (R19); RE1R in lna_bias copies it
+RSTRAP e1 e1s 0.27
 * Ld 0.1 nH: with Cd (~0.55 pF) puts f_H above 20 GHz; 0.3 nH gave 0.5 dB
 * less NF at 8 GHz but S11 -7.7 dB (design note 5)
 XLD  ld1 cd coil l=0.1n
-* Le2 0.4 nH: stage 2's noiseless emitter degeneration
-XLE2 le2 gnd coil l=0.4n
+* Le2 0.55 nH: stage 2's noiseless emitter degeneration, with RE2 4 ohm
+* (design note 18)
+XLE2 le2 gnd coil l=0.55n
 * Lp 2 nH: shunt peaking of RL2 against stage 1's falling gain (R14)
-XLP  vddsw lp2 coil l=2n
+XLP  vs2 lp2 coil l=2n
+* stage 2's feed: 30 ohm drops ~0.14 V at 5 mA, so Q2's collector sits
+* lower (VCE under the two-tone at fast, 1.65 V, -40 C 1.44 V against
+* 1.54 V without it); 10 pF makes Lp's top an RF ground (design note 19)
+XRS2 vddsw vs2 gnd rsil w=4u l=16u
+XCS2 vs2 gnd cap_cmim w=81.6u l=81.6u
 .ends lna_top

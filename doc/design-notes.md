@@ -139,3 +139,86 @@ Run: scratch sparams at tt: a 24 um PMOS drain on b1 cost 0.08 dB of S11, a
 Run: helper's scratch wake decks: a 0.5 ns maximum step put the rail ~25 ns
 earlier than 20 ps steps. Fix: transients of this cell use <= 20 ps steps
 (the wake bench steps at 1/32 of the tone's period, 5.7 ps).
+
+### 17. Q2's bias settled ~150 ns after the gain
+Run: a scratch copy of the wake bench's deck (signoff's run.sp of `signoff
+sim ... wake --corner tt --at vdd=1.5 --at temp=27`), the wake run alone,
+out2, b2, vb2, fb and the supply current saved. The gain was within 1 dB
+40 ns after en, but out2 was 0.75 V at 100 ns and 1.01 V at 250 ns (final
+1.014 V), Q2 7.9 mA at 100 ns against 5.17 mA final, and the supply 21.3 mA
+at 100 ns falling to 18.9 mA: the wake bench's idd_settle_ns (1 %) read
+152 ns at the tt point.
+Cause: b2 is charged through RB2 (5 kohm) alone, and leg B's precharge
+leaves it ~90 mV high; Cf (1 pF) from b2 to fb, which follows out2 through
+Rf, is Miller-multiplied by stage 2's low-frequency gain (~4.6), so b2 saw
+~7 pF: a ~40 ns time constant.
+Fix: Cf 1 -> 0.2 pF (the feedback's corner 12 -> 58 MHz, far below the
+band). The same scratch deck: Q2 5.04 mA at 150 ns, the supply within 1 %
+of its final value ~80 ns after en. At the tt point (sparams, noise and
+twotone benches, with the raised wire loads) S21 +0.06 dB, S11 -10.53 dB
+against -10.45 dB, Rin2 at
+3 GHz 1056 ohm against 1013 ohm, IIP3 -7.58 dBm against -7.55 dBm. Harmless
+before, since the gain (the wake row) was within 1 dB at 40 ns; the
+datasheet gives idd_settle_ns.
+
+### 18. NF and S21 without margin once the wire loads were in
+Run: the noise and sparams benches at slow, 1.35 V, 85 C (`signoff sim
+signoff/liawake.toml noise --corner slow --at vdd=1.35 --at temp=85
+--samples 0`, and sparams) on the schematic with a first placement's wire
+loads and emitter strap (R19) and Cf 0.2 pF (note 17): NF 4.67 dB and S21
+12.43 dB at 8 GHz, against the margin asked for before drawing (NF <= 4.2
+dB, S21 >= 12.5 dB there).
+Cause: a .noise run of the same point, read by device (8 GHz): of F - 1 ~
+2.0, RE2 gave 0.55, Q2 0.48, RL2 0.19, RC1 0.12, all of Q1 0.48. Stage 2's
+12.7 ohm of RE2 was noisier than Q2 itself, and reaches rfin through an Av1
+of only 3.2 dB there. The 1000 um rsil Rf carried ~70 fF to the substrate
+(note 7), which loads out2 at 8 GHz.
+Attempt 1 (taken): stage 2's degeneration a coil: RE2 12.7 -> 4 ohm, Le2
+0.4 -> 0.55 nH (|Ze| ~ 20 ohm at 5.5 GHz, as before, so IIP3 holds),
+RE2R 225 -> 94 ohm to keep Q2's replica ratio. Scratch runs at the same
+points (signoff's decks, ngspice): NF 4.08 dB, S21 13.54 dB; S11 -9.99 dB
+and IIP3 -9.08 dBm at fast, 1.35 V, -40 C (-9.28 dB and -9.33 dBm before);
+the two-tone VCE rose to 1.53 V (note 19), mu 1.06.
+Attempt 2 (taken): Rf in rppd (52 squares, 13.5 kohm) in place of 1000 um
+of rsil: NF 3.92 dB, S21 14.70 dB (alone, on the loaded first cut: NF
+4.48 dB, S21 13.74 dB); an ideal 13.7 kohm gave the same as the rppd.
+Attempt 3 (taken): Cd's cmim 340 -> 300 fF (15 -> 14 um), giving back what
+CW_CD and the larger input of the less degenerated Q2 add to the node: NF
+3.83 dB, S21 14.94 dB, S11 at slow -11.8 dB. Then RO 10 -> 15 ohm for mu
+(mu 1.05 -> 1.11 at fast, 1.35 V, -40 C, where it is least, at 0.5 GHz:
+stage 2's gain below the band rose 4 dB without the resistive
+degeneration), and the feed of note 19.
+Result, box runs (`signoff sim ... BENCH --corner C --at vdd=1.35,1.65
+--at temp=-40,85 --samples 0`, C = tt, slow, fast): NF 3.85 dB and S21
+13.91 dB at slow, 1.35 V, 85 C; S11 at most -10.27 dB (fast, 1.65 V,
+-40 C); IIP3 at least -8.98 dBm (slow, 1.35 V, 85 C); mu at least 1.075
+(fast, 1.35 V, -40 C). The wake is 6..8 ns slower (68.5 ns against 60.9 ns
+at slow, 1.35 V, 85 C, scratch copies of the wake deck), not isolated:
+likely the gain following Q2's current more closely with less resistive
+degeneration while b2 still settles through RB2 (note 17). Power at tt 28.70 mW, as before.
+Rin2 at 3 GHz is now 496 ohm at tt against R1's 10/(w Cd) of 1039 ohm:
+most of its real part is the coil's wT Le2, which makes no noise; S11 and
+NF are what R1 protected, and both are better than before.
+
+### 19. Q2's VCE under the two-tone, 1.48 V, mostly from its DC collector
+Run: twotone bench at fast, 1.65 V, -40 C (`signoff sim ... twotone
+--corner fast --at vdd=1.65 --at temp=-40 --samples 0`): vce_max_v 1.482 V,
+vce_max_settled_v 1.440 V on the first cut with the wire loads; 1.53 V with
+note 18's stage 2.
+Cause: Q2's collector sits at 1.25 V DC there and swings ~0.19 V per side
+at -35 dBm per tone; the first peak (t = 0.11 ns) is 0.04..0.08 V higher
+than the settled ones. That is no artefact: with zero tones the deck stays
+at its operating point; the tones switch on at t = 0 from the DC state and
+the difference from the steady state at the same phase (0.14 V on VCE2 at
+t = 0) dies within ~0.3 ns. A burst's first cycle does the same, so the row
+keeps it.
+Fix: a feed for stage 2 in lna_top, 30 ohm of rsil from vddsw to Lp's top
+with 10 pF of cmim there to gnd: Q2's collector 0.14 V lower, vce_max_v
+1.445 V (settled 1.364 V) at that point; the lowest VCE under the two-tone
+is Q2's 0.43 V at slow, 1.35 V, 85 C (0.60 V before; DC 0.57 V against
+the plan's 0.4 V + v_pk). The feed costs mu 0.03 at 0.5 GHz (taken back by
+RO, note 18) and nothing in band. The wake bench's VCE rose from 1.41 to
+1.45 V at fast, 1.65 V, -40 C (Q2, both times at sleep, ~3 ns after en
+falls: Q2's current is gone while the rail is still at 1.44 V, so the
+feed's drop is gone too; scratch copy of the wake deck). Note 8's filter (24 ohm) was left out
+for Rin2; with note 18's stage 2 it moves Rin2 by 8 %.
