@@ -199,6 +199,13 @@ degeneration while b2 still settles through RB2 (note 17). Power at tt 28.70 mW,
 Rin2 at 3 GHz is now 496 ohm at tt against R1's 10/(w Cd) of 1039 ohm:
 most of its real part is the coil's wT Le2, which makes no noise; S11 and
 NF are what R1 protected, and both are better than before.
+Attempt 2 undone: the specification asks for a second stage with rsil
+shunt feedback, so Rf is 1000 um of rsil again. With both drawn cells
+extracted (sparams and noise benches, `signoff sim` at the point named,
+commit c223b59): NF 4.03 dB and S21 12.82 dB at slow, 1.35 V, 85 C; S11
+-9.84 dB at fast, 1.65 V, -40 C (the stretch -10 dB missed there by
+0.16 dB); mu 1.08 at fast, 1.35 V, -40 C. The rppd Rf stays the known
+0.15 dB of NF and 1.1 dB of S21, should the specification allow it.
 
 ### 19. Q2's VCE under the two-tone, 1.48 V, mostly from its DC collector
 Run: twotone bench at fast, 1.65 V, -40 C (`signoff sim ... twotone
@@ -222,3 +229,28 @@ RO, note 18) and nothing in band. The wake bench's VCE rose from 1.41 to
 falls: Q2's current is gone while the rail is still at 1.44 V, so the
 feed's drop is gone too; scratch copy of the wake deck). Note 8's filter (24 ohm) was left out
 for Rin2; with note 18's stage 2 it moves Rin2 by 8 %.
+
+## The drawn core
+
+### 20. The wake bench ran 3.5x slower on the extracted bias cell
+Run: `signoff sim signoff/liawake.toml wake --corner tt --at vdd=1.5
+--at temp=27 --samples 0` with both cells extracted: 14 min 15 s, against
+3 min 52 s on the schematic (a less loaded machine) and 7 min 10 s for the
+merged netlist below at the same load.
+Cause: Magic extracts each gate finger as a device, so lna_bias's 21 MOS
+became 112 PSP instances; a CI with ~33 wake runs would not fit its 30
+minutes.
+Fix: layout/merge_fingers.py merges parallel fingers (same model, gate,
+bulk, L and source/drain pair) back into one device of nf fingers, W and
+the junction areas and perimeters summed; signoff/liawake.toml simulates
+that file (`extracted`), and signoff checks that it matches the schematic
+and holds Magic's capacitance. Same run: wake_ns 40.284 against 40.29 ns,
+power 28.865 mW both, vce_max_v 1.1373 against 1.1374 V.
+
+### 21. A shorter RE2R came loose from the replica's ring
+Run: `make extracted` after note 18 cut RE2R from 31.2 to 12.3 um: LVS of
+lna_bias failed, "port gnd lacks 1 rsil end".
+Cause: the drawing put an emitter resistor of up to 16 um in one segment,
+whose foot then lay below Q2R's ptap ring, where its Metal1 strap ended.
+Fix: one segment only up to 5 um (RE1R, 2.6 um); longer ones fold in two
+segments, both ends at the top. LVS matched again (the same command).
