@@ -153,6 +153,16 @@ corner" rows at tt's own point (1.5 V, 27 C), the misuse rows at 1.65 V,
 | gain after a 10 us vdd ramp with en high, from the en-high operating point's: within 1 dB | at most 1 | 0.074 | dB | fast temp=-40 vdd=1.65 | 0.0073 | 0.074 | met on the schematic |
 <!-- results:end -->
 
+The planted faults after that fix (make extracted as their build): not
+rerun in CI. `signoff run --only faults` starts with the whole clean
+specification (~50 min) and was stopped. By hand, on clones of 07eff51
+with each patch applied and `make extracted` run: no_iref_loss_pullup's
+copy drew and extracted (92 MOS fingers instead of 112) and gave
+iref_loss_rail 1.65 V against its 0.1 V limit (`signoff sim ... misuse
+--corner tt --at vdd=1.65 --at temp=27`); slow_vb1's copy drew and
+extracted with XCV1 at 365 x 365 um, but its wake run had not finished
+when this session ended, so its catch is not shown here.
+
 ## Tools and set-up
 
 The project needs, on the machine:
