@@ -160,8 +160,10 @@ with each patch applied and `make extracted` run: no_iref_loss_pullup's
 copy drew and extracted (92 MOS fingers instead of 112) and gave
 iref_loss_rail 1.65 V against its 0.1 V limit (`signoff sim ... misuse
 --corner tt --at vdd=1.65 --at temp=27`); slow_vb1's copy drew and
-extracted with XCV1 at 365 x 365 um, but its wake run had not finished
-when this session ended, so its catch is not shown here.
+extracted with XCV1 at 365 x 365 um, and the wake bench on it (`signoff
+sim ... wake --corner tt`) printed no wake_ns at tt, -40 C, 1.35 V: the
+first on period ended at 0.59 dB against a final gain of 18.9 dB. Its own
+row, wake_tt at the tt point, had not finished when this session ended.
 
 ## Tools and set-up
 
