@@ -40,7 +40,7 @@ def lines(path):
 
 
 def main(src, dst):
-    groups, order, text = {}, [], []
+    groups, text = {}, []
     for line in lines(src):
         words = line.split()
         if words and words[0][0] in "Xx" and len(words) > 5 and MOS.match(words[5]):
@@ -51,7 +51,6 @@ def main(src, dst):
                 groups[key] = {"name": name, "d": d, "s": s, "model": model, "l": p["l"],
                                "w": 0.0, "ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0, "nf": 0,
                                "rest": {k: v for k, v in p.items() if k not in ("w", "l", "ad", "as", "pd", "ps", "ng", "m")}}
-                order.append(key)
                 text.append(key)
             m = groups[key]
             flip = d != m["d"]   # this finger's drain is the first finger's source

@@ -156,8 +156,8 @@ Fix: Cf 1 -> 0.2 pF (the feedback's corner 12 -> 58 MHz, far below the
 band). The same scratch deck: Q2 5.04 mA at 150 ns, the supply within 1 %
 of its final value ~80 ns after en. At the tt point (sparams, noise and
 twotone benches, with the raised wire loads) S21 +0.06 dB, S11 -10.53 dB
-against -10.45 dB, Rin2 at
-3 GHz 1056 ohm against 1013 ohm, IIP3 -7.58 dBm against -7.55 dBm. Harmless
+against -10.45 dB, Rin2 at 3 GHz 1056 ohm against 1013 ohm, IIP3 -7.58 dBm
+against -7.55 dBm. Harmless
 before, since the gain (the wake row) was within 1 dB at 40 ns; the
 datasheet gives idd_settle_ns.
 
