@@ -70,9 +70,15 @@ kit-known:
 	@test -n "$(PDK_ROOT)" && test -d "$(KLAYOUT_PATH_KIT)" && test -f "$(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds" || \
 	  { echo "make: the IHP SG13G2 kit is not under PDK_ROOT ('$(PDK_ROOT)'): need $(KLAYOUT_PATH_KIT) and libs.ref/sg13g2_pr/gds/sg13g2_pr.gds" >&2; exit 2; }
 
+# KLAYOUT_TMP: the kit's PCell library writes its preprocessed modules to
+# the temporary folder under fixed names and deletes them, so two KLayout
+# runs at once (two faults' builds) broke each other; each checkout gets its
+# own (design note 22)
+KLAYOUT_TMP = $(CURDIR)/build/gds/tmp
+
 gds: kit-known
-	@mkdir -p build/gds && rm -f $(GDS)
-	KLAYOUT_PATH=$(KLAYOUT_PATH_KIT) klayout -zz -r layout/core.py > build/gds/core.log 2>&1 || \
+	@mkdir -p build/gds $(KLAYOUT_TMP) && rm -f $(GDS)
+	TMPDIR=$(KLAYOUT_TMP) KLAYOUT_PATH=$(KLAYOUT_PATH_KIT) klayout -zz -r layout/core.py > build/gds/core.log 2>&1 || \
 	  { cat build/gds/core.log >&2; echo "make: layout/core.py failed" >&2; exit 1; }
 	@grep '^core.py:' build/gds/core.log
 	@for f in $(GDS); do test -s $$f || { echo "make: layout/core.py left no $$f" >&2; exit 1; }; done
@@ -87,7 +93,7 @@ extracted: gds
 
 # the committed pictures of the drawn cells (doc/lna_input.png, doc/lna_bias.png)
 png: gds
-	KLAYOUT_PATH=$(KLAYOUT_PATH_KIT) klayout -zz -r layout/png.py
+	mkdir -p $(KLAYOUT_TMP) && TMPDIR=$(KLAYOUT_TMP) KLAYOUT_PATH=$(KLAYOUT_PATH_KIT) klayout -zz -r layout/png.py
 
 # make core: draw, then drc, lvs, pex and the two block rows of the core,
 # then the sparams bench on the extracted netlists at CORNER

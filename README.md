@@ -153,17 +153,16 @@ corner" rows at tt's own point (1.5 V, 27 C), the misuse rows at 1.65 V,
 | gain after a 10 us vdd ramp with en high, from the en-high operating point's: within 1 dB | at most 1 | 0.074 | dB | fast temp=-40 vdd=1.65 | 0.0073 | 0.074 | met on the schematic |
 <!-- results:end -->
 
-The planted faults after that fix (make extracted as their build): not
-rerun in CI. `signoff run --only faults` starts with the whole clean
-specification (~50 min) and was stopped. By hand, on clones of 07eff51
-with each patch applied and `make extracted` run: no_iref_loss_pullup's
-copy drew and extracted (92 MOS fingers instead of 112) and gave
-iref_loss_rail 1.65 V against its 0.1 V limit (`signoff sim ... misuse
---corner tt --at vdd=1.65 --at temp=27`); slow_vb1's copy drew and
-extracted with XCV1 at 365 x 365 um, and the wake bench on it (`signoff
-sim ... wake --corner tt`) printed no wake_ns at tt, -40 C, 1.35 V: the
-first on period ended at 0.59 dB against a final gain of 18.9 dB. Its own
-row, wake_tt at the tt point, had not finished when this session ended.
+The planted faults after that fix: `.ci/run` on a clean clone of aba5bec
+(59.7 min; spec again 39 of 40, model_s21 open) caught header_held_off
+and no_iref_loss_pullup, but slow_vb1's build failed inside the kit's
+PCell library while the other fault's KLayout ran beside it (design note
+22), so the verdict was SIGNOFF FAIL again. Each checkout's KLayout now
+has its own temporary folder; two clones drew at once cleanly, and the
+whole CI was not run after that. By hand, on a clone of 07eff51 with
+slow_vb1's patch and `make extracted`, the wake bench printed no wake_ns
+at tt, -40 C, 1.35 V (the first on period ended at 0.59 dB against a
+final gain of 18.9 dB).
 
 ## Tools and set-up
 

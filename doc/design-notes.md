@@ -254,3 +254,16 @@ Cause: the drawing put an emitter resistor of up to 16 um in one segment,
 whose foot then lay below Q2R's ptap ring, where its Metal1 strap ended.
 Fix: one segment only up to 5 um (RE1R, 2.6 um); longer ones fold in two
 segments, both ends at the top. LVS matched again (the same command).
+
+### 22. A fault's build failed when two KLayout runs started together
+Run: `.ci/run` on a clean clone of aba5bec: the slow_vb1 fault's build
+(`make extracted`) stopped in the kit's PCell library with "No such file
+or directory: '/tmp/bondpad_code_pre.py'", while no_iref_loss_pullup's
+build ran beside it; signoff counts a failed build as no catch.
+Cause: the kit's PCell library writes each preprocessed module to the
+temporary folder under a fixed name and deletes it after loading, so one
+KLayout run deleted the other's file.
+Fix: `make gds` and `make png` give KLayout a temporary folder of the
+checkout's own (build/gds/tmp, through TMPDIR). Two clones drawing at the
+same moment both wrote their GDS (the check named in the closing note);
+the whole CI was not run again.
