@@ -10,7 +10,13 @@
 #                                      then sparams on the extracted netlists at CORNER
 #   make extracted                     draws, extracts both cells (signoff extract) and merges lna_bias's fingers
 #   make png                           the drawn cells' pictures in doc/ (committed)
-#   make check                         draws, then the whole sign-off (core, then the macro), then signoff/pending
+#   make datasheet [RUN=...]           doc/datasheet.md and its plots from one `signoff run` (default build/signoff/liawake);
+#                                      COMMIT=sha names the run's commit where the checkout's files differ from its inputs
+#   make zin-tests                     the model's Zin tests (tests/model/zin_tests.py): the specification's four cases
+#   make model-params                  the SystemVerilog model's parameters at tt, slow and fast, each at its own point:
+#                                      runs modelparams, sparams and wake there, model/params.py writes model/params_*.svh
+#   make model CORNER=slow             the model bench: the model against the transistors (S21 at 5.5 GHz, row model_s21)
+#   make check                         draws, then the Zin tests, the whole sign-off (core, then the macro), then signoff/pending
 #
 # CORNER is one of the corners of signoff/liawake.limits.toml (default tt);
 # VDD and TEMP default to that corner's own supply and temperature.
@@ -28,7 +34,7 @@ VDD  ?= $(call corner_key,vdd)
 TEMP ?= $(call corner_key,temp)
 SIM   = signoff sim $(CONFIG) $(1) --corner $(CORNER) --at vdd=$(VDD) --at temp=$(TEMP) --samples 0
 
-.PHONY: sparams noise twotone wake check corner-known core gds extracted png kit-known readme-table
+.PHONY: sparams noise twotone wake check corner-known core gds extracted png kit-known readme-table zin-tests datasheet model-params model model-tools
 
 corner-known:
 	@if [ -z "$(filter $(CORNER),$(corners))" ]; then \
@@ -52,14 +58,53 @@ wake: corner-known extracted
 	$(call SIM,wake)
 	$(call SIM,off)
 
-# the test command: draw the core, sign off the core (drc, lvs, pex and its
-# block rows), then the whole macro (its last line is the verdict), then the
-# open list; the model's Zin tests join here once the model exists
+# The SystemVerilog model (model/liawake_lna.sv). Its parameters at each
+# corner's own point come from three benches run there: modelparams (the
+# devices' small-signal quantities, --schematic so that they keep their
+# names), wake (the envelope's fit; the three run at once, ~7 min) and
+# sparams (the check of the model's Av1 and Re[Zin]); model/params.py then
+# adds the extracted wiring and writes model/params_<corner>.svh.
+MODEL_RUNS := build/model
+corner_of = $(shell awk -v want='$(1)' -v key='$(2)' '/^\[\[corner\]\]/{c=0} /^name *=/{gsub(/[" ]/,""); c=($$0=="name=" want)} c && $$1==key {print $$3; exit}' $(LIMITS))
+MODEL_SIM = signoff sim $(CONFIG) $(2) --corner $(1) --at vdd=$(call corner_of,$(1),vdd) --at temp=$(call corner_of,$(1),temp) --samples 0
+
+model-tools:
+	@for t in signoff ngspice iverilog vvp python3; do command -v $$t >/dev/null 2>&1 || \
+	  { echo "make: $$t is not on PATH; the model's parameters and bench need it" >&2; exit 2; }; done
+	@python3 -c 'import numpy' 2>/dev/null || { echo "make: python3 has no numpy; model/params.py needs it" >&2; exit 2; }
+
+model-params: model-tools extracted
+	@mkdir -p $(MODEL_RUNS) && rm -rf $(MODEL_RUNS)/*.modelparams $(MODEL_RUNS)/*.sparams $(MODEL_RUNS)/*.wake
+	@# signoff sim's status also counts the bench's other rows at that point (wake's power row
+	@# is tt's alone), so each run is judged by what model/params.py reads from it
+	$(foreach c,$(corners),$(call MODEL_SIM,$(c),modelparams) --schematic --out $(MODEL_RUNS)/$(c).modelparams > $(MODEL_RUNS)/$(c).modelparams.log 2>&1 || true;)
+	$(foreach c,$(corners),$(call MODEL_SIM,$(c),sparams) --out $(MODEL_RUNS)/$(c).sparams > $(MODEL_RUNS)/$(c).sparams.log 2>&1 || true;)
+	$(foreach c,$(corners),( $(call MODEL_SIM,$(c),wake) --out $(MODEL_RUNS)/$(c).wake > $(MODEL_RUNS)/$(c).wake.log 2>&1 || true ) &) wait
+	$(foreach c,$(corners),python3 model/params.py --corner $(c) --vdd $(call corner_of,$(c),vdd) --temp $(call corner_of,$(c),temp) \
+	  --params $(MODEL_RUNS)/$(c).modelparams --wake $(MODEL_RUNS)/$(c).wake --sparams $(MODEL_RUNS)/$(c).sparams \
+	  --out model/params_$(c).svh &&) true
+
+# the model bench at CORNER: S21 of the transistors and of the model, and
+# their difference at 5.5 GHz (s21_err_db, the locked row model_s21)
+model: corner-known model-tools extracted
+	$(call SIM,model)
+
+# the test command: draw the core, run the model's Zin tests, sign off the
+# core (drc, lvs, pex and its block rows), then the whole macro (its last
+# line is the verdict), then the open list
 check: extracted
-	@status=0; signoff run signoff/core.toml || status=$$?; \
+	@status=0; $(MAKE) --no-print-directory zin-tests || status=$$?; \
+	 signoff run signoff/core.toml || status=$$?; \
 	 signoff run $(CONFIG) || status=$$?; \
 	 echo "--- signoff/pending: what is not met or not built yet ---"; \
 	 cat signoff/pending || status=1; exit $$status
+
+# The model's Zin tests: the specification's four hand-worked cases on
+# model/liawake_lna.sv under Icarus; prints "zin tests: N passed, M failed"
+zin-tests:
+	@command -v iverilog >/dev/null 2>&1 && command -v vvp >/dev/null 2>&1 || \
+	  { echo "make: iverilog and vvp (Icarus Verilog) are not on PATH; the Zin tests need them" >&2; exit 2; }
+	python3 tests/model/zin_tests.py
 
 # The drawn core: one KLayout script writes both cells' GDS (never committed)
 KLAYOUT_PATH_KIT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
@@ -108,3 +153,22 @@ readme-table:
 	@test -f $(TABLE) || { echo "make: no $(TABLE); run make check first" >&2; exit 1; }
 	@awk -v t="$(TABLE)" '/<!-- results:begin/ {print; while ((getline l < t) > 0) print l; skip=1; next} /<!-- results:end/ {skip=0} !skip' README.md > README.md.new && mv README.md.new README.md
 	@echo "README.md: table of results replaced from $(TABLE)"
+
+# The datasheet: scripts/datasheet.py reads one run of `signoff run
+# signoff/liawake.toml` (RUN) and the core's (CORE_RUN, for area and wiring)
+# and writes doc/datasheet.md and its plots (scripts/plots.py). Not part of
+# make check: it is made from the CI run afterwards. The plots need
+# matplotlib, from PyPI into a venv of the project's own (build/venv, the
+# versions pinned in scripts/requirements.txt).
+RUN      ?= build/signoff/liawake
+CORE_RUN ?= build/signoff/core
+COMMIT   ?=
+VENV     := build/venv
+
+$(VENV)/installed: scripts/requirements.txt
+	python3 -m venv $(VENV) || { echo "make: python3 -m venv failed; the datasheet's plots need a venv" >&2; exit 2; }
+	$(VENV)/bin/pip install --disable-pip-version-check -q -r scripts/requirements.txt
+	touch $@
+
+datasheet: $(VENV)/installed
+	$(VENV)/bin/python scripts/datasheet.py --run $(RUN) --core $(CORE_RUN) $(if $(COMMIT),--commit $(COMMIT))

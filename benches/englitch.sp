@@ -14,6 +14,11 @@
 * take 0.2 ns. Four transients of one macro (alterparam and reset); a run
 * that does not reach its end prints nothing.
 .include ip/lna_top.sp
+* KLU in place of ngspice's default sparse solver: at tt, 1.65 V, 85 C it
+* printed the same figures to 6 digits but drop20_gain_err_db (0.0006 dB
+* apart) and pulse20_vddsw_v (0.2 uV), in 31 % less time (109 s against
+* 157 s, signoff sim; the noise bench keeps the default: kit notes)
+.option klu
 * e0: en before the glitch; tg: the glitch's length; the glitch starts at 20 ns
 .param e0=0 tg=2n
 vdd vdd 0 {vdd}

@@ -5,6 +5,8 @@
 *   hbt_vce                    all of them
 *   hbt_nodes                  the nodes those use, for save
 *   hbt_ic1 hbt_ic2 hbt_ic3    each stage's collector currents, to be summed
+*   hbt_q1 hbt_q2 hbt_q3       each stage's instances (x1.xin.xq1a ...), for
+*                              op vectors @q.{$i}.qnpn13g2[...] (modelparams)
 * Q1 is 16 Nx=1 instances, each on its own ballast (emitters ea..ep); Q2's
 * 4 and Q3's 3 instances share their pins; Q1R and Q2R are the replicas.
 * A new HBT in ip/ is added here and nowhere else.
@@ -18,3 +20,6 @@ set hbt_nodes = ( v(x1.c1) v(x1.xin.ea) v(x1.xin.eb) v(x1.xin.ec) v(x1.xin.ed) v
 set hbt_ic1 = ( @q.x1.xin.xq1a.qnpn13g2[ic] @q.x1.xin.xq1b.qnpn13g2[ic] @q.x1.xin.xq1c.qnpn13g2[ic] @q.x1.xin.xq1d.qnpn13g2[ic] @q.x1.xin.xq1e.qnpn13g2[ic] @q.x1.xin.xq1f.qnpn13g2[ic] @q.x1.xin.xq1g.qnpn13g2[ic] @q.x1.xin.xq1h.qnpn13g2[ic] @q.x1.xin.xq1i.qnpn13g2[ic] @q.x1.xin.xq1j.qnpn13g2[ic] @q.x1.xin.xq1k.qnpn13g2[ic] @q.x1.xin.xq1l.qnpn13g2[ic] @q.x1.xin.xq1m.qnpn13g2[ic] @q.x1.xin.xq1n.qnpn13g2[ic] @q.x1.xin.xq1o.qnpn13g2[ic] @q.x1.xin.xq1p.qnpn13g2[ic] )
 set hbt_ic2 = ( @q.x1.xs2.xq2a.qnpn13g2[ic] @q.x1.xs2.xq2b.qnpn13g2[ic] @q.x1.xs2.xq2c.qnpn13g2[ic] @q.x1.xs2.xq2d.qnpn13g2[ic] )
 set hbt_ic3 = ( @q.x1.xout.xq3a.qnpn13g2[ic] @q.x1.xout.xq3b.qnpn13g2[ic] @q.x1.xout.xq3c.qnpn13g2[ic] )
+set hbt_q1 = ( x1.xin.xq1a x1.xin.xq1b x1.xin.xq1c x1.xin.xq1d x1.xin.xq1e x1.xin.xq1f x1.xin.xq1g x1.xin.xq1h x1.xin.xq1i x1.xin.xq1j x1.xin.xq1k x1.xin.xq1l x1.xin.xq1m x1.xin.xq1n x1.xin.xq1o x1.xin.xq1p )
+set hbt_q2 = ( x1.xs2.xq2a x1.xs2.xq2b x1.xs2.xq2c x1.xs2.xq2d )
+set hbt_q3 = ( x1.xout.xq3a x1.xout.xq3b x1.xout.xq3c )

@@ -14,6 +14,11 @@
 * its end, and the macro must be on before the loss (Q1 above 2.5 mA and
 * the rail within 0.1 V of vdd), or no iref_loss figure is printed.
 .include ip/lna_top.sp
+* KLU in place of ngspice's default sparse solver: at tt, 1.65 V, 85 C it
+* printed the same figures to 6 digits in 16 % less time (50 s against
+* 60 s, signoff sim, both at once; the noise bench keeps the default: kit
+* notes)
+.option klu
 * en0: en at t=0 (it is high from 21 ns in every case); iref0: iref's
 * current until 200 ns
 .param en0=1 iref0=100u

@@ -1,7 +1,8 @@
 * noise: noise figure of lna_top from .noise, 50 ohm source into rfin,
 * rfout into a noiseless 50 ohm load, 3 to 8 GHz
 * Prints (locked names): nf_max_db (highest from 3 to 8 GHz), nf_5p5_db;
-* and nf_3_db, nf_8_db for the datasheet.
+* and nf_3_db, nf_8_db for the datasheet. Writes nf.dat (NF in dB against
+* frequency) in its run folder.
 *
 * The source resistor is noiseless here (noisy=0) and its 290 K noise is
 * added by hand: F = 1 + inoise_amp^2 / (4 k 290 K 50 ohm), where inoise_amp
@@ -32,6 +33,10 @@ let npts = length(frequency)
 let fsrc = 4*1.380649e-23*290*50
 let fnum = 1 + inoise_spectrum^2/fsrc
 let nf = 10*log10(fnum)
+* NF against frequency for the datasheet: nf.dat in the run folder
+set wr_singlescale
+set wr_vecnames
+wrdata nf.dat nf
 let nfmax = vecmax(nf)
 let nfmid = nf[25]
 let nf3 = nf[0]

@@ -21,8 +21,14 @@
 * Accuracy (tt, IM3 at -45 dBm against tmax 1 ps, reltol 1e-4): tmax 2 ps
 * -0.06 dB, 0.5 ps +0.04 dB; reltol 1e-5 +0.05 dB, 1e-6 +0.07 dB; IIP3
 * within 0.06 dB. Empty 0.1 GHz bins of the 10 ns DFT sit 39 dB below IM3.
-* About 19 s a point (two 20 ns runs, tmax 1 ps, a 0.25 ps DFT grid).
+* About 32 s a point at tt on the extracted core with KLU, 47 s without
+* (two 20 ns runs, tmax 1 ps, a 0.25 ps DFT grid).
 .include ip/lna_top.sp
+* KLU in place of ngspice's default sparse solver: at tt, 1.5 V, 27 C it
+* printed the same figures to 6 digits (im3_window_db 0.0002 dB apart) in
+* a third less time (32 s against 47 s, signoff sim; the noise bench keeps
+* the default: kit notes)
+.option klu
 .param pdbm=-35
 * open-circuit amplitude of each tone for pdbm available from 50 ohm
 .param pa={sqrt(8*50*1e-3*pwr(10,pdbm/10))}

@@ -13,6 +13,10 @@
 * starts (reltol 1e-4).
 * A run that does not reach its end prints nothing of its own.
 .include ip/lna_top.sp
+* KLU in place of ngspice's default sparse solver: at tt, 1.65 V, 85 C it
+* printed the same figures to 6 digits in 29 % less time (67 s against
+* 95 s, signoff sim; the noise bench keeps the default: kit notes)
+.option klu
 * tr: the ramp's length; ref = 1: the reference, vdd and en high from t=0
 .param tr=1u ref=0
 vdd vdd 0 pwl(0 {ref*vdd} {tr} {vdd})

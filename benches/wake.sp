@@ -5,21 +5,35 @@
 * ref_settled_db, vce_q1_v vce_q2_v vce_q3_v vce_q1r_v vce_q2r_v, iref_ua;
 * and for the datasheet idd_settle_ns (the supply current's settling to 1 %
 * after the first edge, averaged over each tone period).
+* Writes wake.dat (the wake run's gain and supply current, one row every
+* 0.2 ns) in its run folder, for the model's fit and the datasheet.
 *
 * Two transients, same corner, supply, temperature and tone:
-* 1. reference: en and iref on from t=0 (an en-high operating point), 150 ns;
-*    its mean gain over 50..150 ns is the final gain (wake_gain_db), and its
+* 1. reference: en and iref on from t=0 (an en-high operating point), 110 ns;
+*    its mean gain over 10..110 ns is the final gain (wake_gain_db), and its
 *    two 50 ns halves must agree within 0.1 dB (ref_settled_db).
 * 2. wake: from an en-low operating point with iref stopped (review case 1:
 *    the macro wakes from zero bias and its iref line charges inside the
-*    wake): en and iref on 50..500 ns, off 500..600 ns, on 600..1050 ns, off
-*    to 1150 ns.
+*    wake): en and iref on 50..500 ns, off 500..600 ns, on 600..900 ns, off
+*    to 950 ns.
+* Lengths: the first on period holds the power's window (400..500 ns; the
+* supply current still settles after 200 ns) and a bias that creeps (the
+* planted fault slow_vb1); the second needs only its wake and its two 50 ns
+* windows; in the last sleep the highest VCE came 3..6 ns after en fell,
+* and its last 50 ns stayed 0.3 V or more below that (the 150/1150 ns
+* schedule at the three corners' own points). A run's time is its number
+* of steps, one a grid point: 1060 ns in all, in place of 1300. Against
+* that schedule, at those points (signoff sim, tt, slow, fast), the
+* figures moved by at most 0.0001 dB (wake_gain_db), 0 ns (wake_ns),
+* 0.03 mV (vce_max_v) and 0 mW (power_mw), in 50..60 % of the time with
+* the solver below.
 * Gain = output amplitude over the source's available amplitude (half its
 * open-circuit amplitude, taken from node src), so a matched, linear macro
 * reads S21. Amplitudes are one-period DFTs at 5.5 GHz on a uniform grid of
 * 32 points a period, slid one point at a time (the gain of every one-period
 * window that ends on a grid point). At 32 points a period the reference
-* reads 0.08 dB below the sp analysis at tt (0.02 dB at 64).
+* reads 0.08 dB below the sp analysis at tt on the schematic; on the
+* extracted core at tt, 32 and 64 points differ by 0.093 dB.
 * wake_ns is the later of the two wakes, each from en's 50 % point to the end
 * of the last window outside +-1 dB of the final gain within that on period.
 * It is printed only if the final gain is >= 12 dB, each edge left the band
@@ -29,14 +43,19 @@
 * vce_max_v: collector node minus emitter node of every npn13G2 in lna_top,
 * over both runs (every state: off, waking, on, sleep, re-wake).
 .include ip/lna_top.sp
+* KLU in place of ngspice's default sparse solver: on the 150/1150 ns
+* schedule it printed the same figures to 6 digits at the three corners'
+* own points, its factor time half the default's, ~20 % less time in all
+* (the noise bench keeps the default: kit notes)
+.option klu
 * ena = 1: en and iref high from t=0 (reference run); ena = 0: the wake run
 .param ena=0
 vdd vdd 0 {vdd}
 ven en 0 pwl(0 {ena*vdd} 50n {ena*vdd} 51n {vdd} 500n {vdd} 501n 0 600n 0
-+ 601n {vdd} 1050n {vdd} 1051n 0)
++ 601n {vdd} 900n {vdd} 901n 0)
 * the reference's 100 uA, switched with en; viref measures it for the power
 iref 0 irefs pwl(0 {ena*100u} 50n {ena*100u} 51n 100u 500n 100u 501n 0 600n 0
-+ 601n 100u 1050n 100u 1051n 0)
++ 601n 100u 900n 100u 901n 0)
 viref irefs iref 0
 * 5.5 GHz tone, -40 dBm available from 50 ohm: open-circuit amplitude
 * 2 sqrt(2 * 50 ohm * 1e-7 W) = 6.325 mV
@@ -58,7 +77,7 @@ let dt = 1/f0/np
 alterparam ena=1
 reset
 save v(en) v(src) v(rfout) v(vdd) i(vdd) i(viref) $hbt_nodes $hbt_ic1 $hbt_ic2 $hbt_ic3
-tran $&dt 150n 0 $&dt
+tran $&dt 110n 0 $&dt
 * VCE of every HBT, from its pins (collector node minus emitter node)
 let refvce = -10
 foreach q $hbt_vce
@@ -84,15 +103,15 @@ let cs = avg(v(src)*cos(wt))*(k+1)
 let sn = avg(v(src)*sin(wt))*(k+1)
 let as = 2/np*sqrt((cs[ia , ib]-cs[ja , jb])^2 + (sn[ia , ib]-sn[ja , jb])^2)
 * the window ending at time t has index t/dt - np; the tone starts at t=0,
-* so the final gain is the mean over windows ending in 50..150 ns
-let m50 = floor(50n/dt+0.5) - np
-let m100 = floor(100n/dt+0.5) - np
-let m150 = floor(150n/dt+0.5) - np
-let ain = mean(as[m50 , m150])/2
-let fin = mean(ao[m50 , m150])/ain
+* so the final gain is the mean over windows ending in 10..110 ns
+let m10 = floor(10n/dt+0.5) - np
+let m60 = floor(60n/dt+0.5) - np
+let m110 = floor(110n/dt+0.5) - np
+let ain = mean(as[m10 , m110])/2
+let fin = mean(ao[m10 , m110])/ain
 let fdb = 20*log10(fin)
-let rs1 = 20*log10(mean(ao[m50 , m100])/ain)
-let rs2 = 20*log10(mean(ao[m100 , m150])/ain)
+let rs1 = 20*log10(mean(ao[m10 , m60])/ain)
+let rs2 = 20*log10(mean(ao[m60 , m110])/ain)
 let refset = abs(rs2-rs1)
 * keep the reference's figures across the next run
 set s_ain = "$&ain"
@@ -104,7 +123,7 @@ destroy all
 alterparam ena=0
 reset
 save v(en) v(src) v(rfout) v(vdd) i(vdd) i(viref) $hbt_nodes $hbt_ic1 $hbt_ic2 $hbt_ic3
-tran $&dt 1150n 0 $&dt
+tran $&dt 950n 0 $&dt
 let refvce = $s_refvce
 * en's 50 % points
 let vh = v(vdd)[0]/2
@@ -226,9 +245,33 @@ let ma = ceil(t50a/dt)
 let iout = abs(iw[ma , m5] - ifin) gt 0.01*ifin
 let iset = 1e9*(vecmax(iout*te[ma , m5]) - t50a)
 echo "idd_settle_ns = $&iset"
+* the envelope for the model's fit and the datasheet's plot: wake.dat in
+* the run folder, one row every 0.2 ns: the end of each one-period window
+* (s), its gain (dB) and its mean supply current (A); en as in the deck
+set p_wake = $curplot
+let tw0 = te[0]
+let tw1 = te[length(te)-1]
+set s_tw0 = "$&tw0"
+set s_tw1 = "$&tw1"
+setplot new
+set p_win = $curplot
+let tw = {$p_wake}.te
+let gw = {$p_wake}.gdb
+let iww = {$p_wake}.iw
+setscale tw
+setplot new
+compose time_s start=$s_tw0 stop=$s_tw1 step=0.2n
+let gain_db = interpolate({$p_win}.gw)
+let idd_a = interpolate({$p_win}.iww)
+set wr_singlescale
+set wr_vecnames
+wrdata wake.dat gain_db idd_a
+unset wr_singlescale
+unset wr_vecnames
+setplot $p_wake
 *
 * one on period at a time: windows that start at or after en's 50 % point
-* and end by the period's end (en's next fall starts at 500 and 1050 ns)
+* and end by the period's end (en's next fall starts at 500 and 900 ns)
 let ta = t50a
 let tb = 500n
 let ma = ceil(ta/dt)
@@ -243,14 +286,14 @@ let g2 = 20*log10(mean(ao[w2 , mb])/ain)
 let set1 = abs(g2-g1)
 let gend1 = g2
 let ta = t50b
-let tb = 1050n
+let tb = 900n
 let ma = ceil(ta/dt)
 let mb = floor(tb/dt+0.5) - np
 let out = abs(gdb[ma , mb] - fdb) gt 1
 let moved2 = vecmax(out)
 let wake2 = 1e9*(vecmax(out*te[ma , mb]) - ta)
-let w1 = floor(950n/dt+0.5) - np
-let w2 = floor(1000n/dt+0.5) - np
+let w1 = floor(800n/dt+0.5) - np
+let w2 = floor(850n/dt+0.5) - np
 let g1 = 20*log10(mean(ao[w1 , w2])/ain)
 let g2 = 20*log10(mean(ao[w2 , mb])/ain)
 let set2 = abs(g2-g1)

@@ -8,10 +8,12 @@ a noiseless real input part. It wakes from a zero-bias off state to full
 gain in under 150 ns. One supply, 1.35 to 1.65 V, -40 to 85 C.
 
 Status: the whole circuit in transistors, every bench, the drawn core
-(lna_input and lna_bias, checked by DRC and LVS and extracted) and the
-sign-off in CI. Every row runs with the two drawn cells extracted
-(capacitance only) and the other blocks as schematic; the SystemVerilog
-model and the datasheet are not built yet (signoff/pending lists them).
+(lna_input and lna_bias, checked by DRC and LVS and extracted), the
+real-number SystemVerilog model (model/liawake_lna.sv) with its Zin tests,
+the datasheet (doc/datasheet.md) and the sign-off in CI. Every row runs
+with the two drawn cells extracted (capacitance only) and the other blocks
+as schematic. There is no logic in this macro (en drives gates directly),
+so there is no digital flow: no RTL, synthesis or timing.
 
 ## Block diagram
 
@@ -173,7 +175,8 @@ The project needs, on the machine:
 - **ngspice 45** and the **IHP SG13G2 kit** under `PDK_ROOT`
   (`$PDK_ROOT/ihp-sg13g2`), with the kit's OSDI models compiled for ngspice.
 - **KLayout** (draws the core), **Magic** and **netgen** (signoff's
-  extraction and LVS), python3, make and awk.
+  extraction and LVS), **Icarus Verilog** (iverilog -g2012 and vvp: the
+  model's Zin tests and its bench), python3 with numpy, make and awk.
 
 On a fresh machine with these, from the repository's root:
 
@@ -194,7 +197,11 @@ make check       # the whole sign-off, then the open list (CI runs this)
 | `make extracted` | draws, extracts both cells (`signoff extract`) and merges lna_bias's MOS fingers (layout/merge_fingers.py, design note 20) |
 | `make core CORNER=slow` | draws, runs signoff/core.toml (drc, lvs, pex, the block rows), then the sparams bench on the extracted netlists at that corner |
 | `make png` | the drawn cells' pictures in doc/ |
-| `make check` | draws and extracts, the core's sign-off, the macro's whole sign-off, then signoff/pending |
+| `make model-params` | the SystemVerilog model's parameters at tt, slow and fast, each at its own point: runs modelparams, sparams and wake there (the three wakes at once, ~7 min), then model/params.py writes model/params_<corner>.svh |
+| `make model CORNER=slow` | the model bench: the model with that corner's parameters against the transistors, S21 at 3, 5.5 and 8 GHz (s21_err_db: row model_s21) |
+| `make datasheet RUN=build/signoff/liawake` | doc/datasheet.md and its plots from one `signoff run` (scripts/datasheet.py, in a venv it makes: build/venv, matplotlib from PyPI) |
+| `make zin-tests` | the model's Zin tests (tests/model/zin_tests.py): the specification's four hand-worked cases; prints "zin tests: N passed, M failed" |
+| `make check` | draws and extracts, the Zin tests, the core's sign-off, the macro's whole sign-off, then signoff/pending |
 
 CORNER is tt, slow or fast (an unknown one stops with the list); VDD and
 TEMP default to that corner's own supply and temperature (tt: 1.5 V, 27 C;
@@ -206,14 +213,27 @@ with an error that names it.
 
 - ip/: the blocks (one subcircuit a file) and lna_top.
 - layout/: core.py (the drawing), merge_fingers.py, png.py.
+- model/: liawake_lna.sv, the real-number SystemVerilog model (the
+  specification's Zin functions, and the band gain by nodal analysis of
+  the circuit as built with the wake envelope, behind complex-envelope
+  ports); params_tt.svh, params_slow.svh, params_fast.svh, its generated
+  parameters; params.py, their generator (`make model-params`).
+- scripts/: datasheet.py and plots.py, the datasheet's generator (`make datasheet`); requirements.txt pins its plotting packages.
 - benches/: plain ngspice decks: sparams, noise, twotone, wake, off, misuse,
   englitch (en pulses and drops), vddramp (vdd ramps with en high), and the
   block benches input_alone and bias_alone of signoff/core.toml;
-  benches/hbts.inc lists the HBTs' pins and currents for all of them.
+  modelparams (the devices' small-signal quantities for the model) and the
+  command bench model (model.sh with model_tb.sv: the model against the
+  transistors); benches/hbts.inc lists the HBTs' pins and currents for all
+  of them.
 - signoff/liawake.toml: the configuration; signoff/liawake.limits.toml is
   the lock's equal copy; signoff/core.toml: the drawn core;
   signoff/pending is the open list.
-- tests/faults/: planted faults, each a patch applied to a copy by signoff.
+- tests/faults/: planted faults, each a patch applied to a copy by signoff
+  (three on the circuit, two on the model, caught by the Zin tests);
+  tests/model/zin_tests.py: the Zin tests.
+- doc/datasheet.md: the datasheet, generated from a CI run by `make
+  datasheet`, with its plots (doc/datasheet_*.png).
 - doc/design-notes.md: each design failure met, with cause and fix;
   doc/review.md: the review findings R1..R20, N1 and what shows
   them; doc/design_review.rst: the cases of the second review that held.

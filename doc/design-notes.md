@@ -267,3 +267,89 @@ Fix: `make gds` and `make png` give KLayout a temporary folder of the
 checkout's own (build/gds/tmp, through TMPDIR). Two clones drawing at the
 same moment both wrote their GDS (the check named in the closing note);
 the whole CI was not run again.
+
+## The model
+
+### 23. The model's S21 0.92 dB high with vddsw as an AC ground
+Run: the first cut of model/params.py at tt's own point (the modelparams
+bench, `signoff sim signoff/liawake.toml modelparams --corner tt --at
+vdd=1.5 --at temp=27 --samples 0 --schematic`, and the model under Icarus)
+against the sparams bench at the same point: S21 at 5.5 GHz 19.62 dB
+against 18.70 dB, Av1 at 5.5 GHz 8.53 against 8.17 dB, Re[Zin] 54.98
+against 57.17 ohm.
+Cause: a scratch ac run of lna_top on the same netlists (1 A into rfin,
+50 ohm on rfout, 5.5 GHz) put 17 V on vddsw per A, against 145 V on c1 and
+747 V on out2: the follower's collector current (~10 A per A into rfin)
+flows through the rail's ~1 ohm (the 20 pF decap beside the header's
+on-resistance), and RC1, RB3 and RS2 feed from that node.
+Fix: vddsw is a node of the model, with the decap, the header XMH as its
+PSP small-signal circuit (a 15 ohm gate resistance onto sw_n, the bulk
+network) and sw_n's other loads; the PSP stamp was first checked on the
+header alone (Y parameters of a scratch ac run, within 0.01 %). Same runs:
+Av1 +0.05 dB, Re[Zin] 57.19 ohm; S21 still +0.76 dB (note 24). vb1 and vb2
+stay AC grounds: 0.44 and 0.56 V per A in that run, against 59 and 134 V
+on b1 and b2.
+
+### 24. Resistors 3 to 72 % low from the r_ac op vector
+Run: as note 23, after its fix: S21 +0.76 dB; node by node against the
+scratch ac run, stage 2 (out2 over b2) +0.39 dB and the RO-Cout divider
++0.30 dB, the rest within 0.1 dB.
+Cause: the kit's resistors are r3_cmc devices, and their op vector r_ac
+leaves out the two end resistances (rc/W each): RO read 12.82 ohm against
+its 15.07 (r_dc), RE2 1.75 against 3.99, Rd 1.05 against 1.95, the 16 RE1
+ballasts 0.108 against 0.390 ohm in parallel. An ac run of one rsil (2 by
+27 um at 1 V, 4 by 7.36 um at 20 mV) and one rppd (1 by 7.5 um at 0.5 V)
+alone gave 1/Re(Y) equal to r_dc to five digits.
+Fix: benches/modelparams.sp reads r_dc. Same runs: S21 18.701 dB against
+18.700 dB, Av1 within 0.011 dB at 3, 5.5 and 8 GHz, rezin_8_ohm within
+0.05 ohm.
+
+### 25. One exponential, fitted freely, put the slow corner's wake 17 ns early
+Run: model/params.py's first wake fit (least squares on the amplitude over
+both wakes of wake.dat, delay and time constant free) on the wake bench at
+each corner's own point (`signoff sim signoff/liawake.toml wake --corner C
+--at vdd=V --at temp=T --samples 0`): the envelope's 1 dB point 44.50 ns
+at tt against the bench's wake_ns of 44.82 ns, 46.33 against 62.91 ns at
+slow, 49.45 against 50.06 ns at fast.
+Cause: at slow, 1.35 V, 85 C the first wake (from zero bias, with iref's
+line charging) comes within 1.3 dB of the final 16.31 dB in ~45 ns and
+creeps over the last 0.3 dB until 62.9 ns (15.00 dB at 95 ns, 15.31 dB at
+113 ns), while the re-wake after 100 ns of sleep is done in 42.3 ns. One
+exponential follows the fast part and misses the tail.
+Fix: the fit pins the envelope's 1 dB point to the bench's wake_ns (the
+later of the two wakes, the one the row judges) and fits the delay alone,
+by least squares over that wake; the wake time a receiver model waits for
+is then the circuit's, and at slow the envelope's early part is the
+slower one (-3.8 dB 45 ns after en, where the circuit is at -1.3 dB). A
+second, slow term would follow both parts; not done.
+
+## The sign-off's time
+
+### 26. CI took 58.5 min against the drawn core's 30
+Run: `.ci/run` on a clean clone of c223b59 (58.5 min) and of aba5bec
+(59.7 min), 8 cores. A tt run of the wake bench with ngspice's rusage
+(`signoff sim`, extracted core): the reference run 26,418 steps in 33 s,
+the wake run 202,439 steps in 242 s, ~1.2 ms a step (3.0 Newton
+iterations), 63 % of it loading the devices and 26 % factoring the matrix.
+Cause: a run's time is its simulated length over the 5.68 ps step that
+the 32-point DFT grid sets (ngspice's own step choice, ~7.3 ps with
+rejections, was no faster and read the gain 0.12 dB low); ~35 wake runs
+(box, mismatch, typical point, two faults) are two thirds of the CPU time.
+Fix: the wake bench's reference run is 110 ns (final gain over 10..110 ns)
+in place of 150, its second on period ends at 900 ns in place of 1050 and
+the last sleep is 50 ns (its highest VCE came 3..6 ns after en fell and its
+last 50 ns stayed 0.3 V below); the first on period keeps 450 ns (the power
+window at 400..500 ns, a creeping bias). KLU in place of the default sparse
+solver in wake, twotone, englitch, vddramp and misuse (not noise: kit
+notes). At the three corners' own points (signoff sim) the wake figures
+moved by at most 0.0001 dB (wake_gain_db), 0 ns (wake_ns), 0.03 mV
+(vce_max_v) and 0 mW (power_mw), in 157..165 s a run against 266..312 s;
+at three other box points wake_ns moved at most 0.15 ns. slow_vb1 and
+header_held_off, each patched into a copy with `make extracted`, still
+gave no wake_ns at tt. twotone 32 s against 47 s, englitch 109 against
+157 s, vddramp 67 against 95 s, misuse 50 against 60 s, their figures the
+same to 6 digits. A replay of the spec check's 176 runs in its order with
+those times estimated the whole CI at ~37..44 min; the CI run that follows
+this note says the time (signoff/pending, ci-time). The 30 minutes would
+need fewer runs (the locked rows fix them) or a coarser grid (28 points a
+period: 15 % faster, the gain 0.03..0.05 dB lower; not taken).
