@@ -163,6 +163,8 @@ readme-table:
 RUN      ?= build/signoff/liawake
 CORE_RUN ?= build/signoff/core
 COMMIT   ?=
+# PENDING: the open list to print, where it was brought up to date after the run
+PENDING  ?=
 VENV     := build/venv
 
 $(VENV)/installed: scripts/requirements.txt
@@ -171,4 +173,4 @@ $(VENV)/installed: scripts/requirements.txt
 	touch $@
 
 datasheet: $(VENV)/installed
-	$(VENV)/bin/python scripts/datasheet.py --run $(RUN) --core $(CORE_RUN) $(if $(COMMIT),--commit $(COMMIT))
+	$(VENV)/bin/python scripts/datasheet.py --run $(RUN) --core $(CORE_RUN) $(if $(COMMIT),--commit $(COMMIT)) $(if $(PENDING),--pending $(PENDING))

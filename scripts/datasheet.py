@@ -131,7 +131,7 @@ class Sheet:
         for note in spec.get("notes", []):
             if m := re.match(r"stretch row (\w+), ([^:]+): (.*)", note):
                 self.judged[m[1]] = (m[2], m[3])
-        lines = [l.split(None, 1) for l in Path("signoff/pending").read_text().split("\n") if l.strip() and not l.startswith("#")]
+        lines = [l.split(None, 1) for l in Path(args.pending or "signoff/pending").read_text().split("\n") if l.strip() and not l.startswith("#")]
         self.pending = {l[0]: (l[1] if len(l) > 1 else "") for l in lines}
 
     def need(self, ok, what):
@@ -198,7 +198,9 @@ class Sheet:
 
     def missed(self):
         self.w("## Missed and open", "",
-               "Every stretch row that missed, and every row of signoff/pending (keys NAME:CHECK:ITEM are the sign-off's rows, the "
+               "Every stretch row that missed, and every row of signoff/pending"
+               + (" as brought up to date after this run" if self.args.pending else "")
+               + " (keys NAME:CHECK:ITEM are the sign-off's rows, the "
                "others the project's own, whose text carries its figures and names their run), with its figures.", "",
                "| key | kind | figures in this run | limit, or the list's text |", "|---|---|---|---|")
         summary = lambda r, g, n, worst: (f"worst {fmt(worst[0])} {r.get('unit', '')} at {where(worst[1])}; {fmt(min(g)[0])} to "
@@ -246,7 +248,9 @@ class Sheet:
                f"mismatch samples: min and max with the point where each occurs, and typ, the run at the typical corner's own point "
                "(tt, 1.5 V, 27 C; blank where the bench has no run there). The rows' limits stand beside their figures. The unit is "
                "the one the name ends in; the few names without one are ngspice measures in SI units or ratios (1).", "")
-        for bench in self.cfg["bench"]:
+        # a bench no row uses is not run by `signoff run` (modelparams: the model's parameters, make model-params)
+        used = {r["figure"].split(".")[0] for r in self.cfg["spec"]}
+        for bench in (b for b in self.cfg["bench"] if b["name"] in used):
             name, box = bench["name"], self.run.box(bench["name"])
             deck = Path(bench.get("deck", "")).read_text().split("\n") if bench.get("deck") else [name]
             title = deck[0].lstrip("* ") + (" " + deck[1].lstrip("* ") if deck[0].endswith(",") else "")
@@ -303,7 +307,7 @@ class Sheet:
 
     def key(self):
         self.w("## Main figures", "",
-               f"Taken from Every printed figure below: min and max over each bench's runs outside the mismatch samples, {TYP}. "
+               f"Columns: min and max over each bench's runs outside the mismatch samples, {TYP}. "
                "S21's row figure is its lowest from 3 to 8 GHz; its highest and its value at 5.5 GHz are printed figures of their own.", "",
                "| figure | printed as | unit | min | typ | max | over | limit (row) |", "|---|---|---|---|---|---|---|---|")
         for text, bench, name in (("S21 at 5.5 GHz", "sparams", "s21_5p5_db"), ("S21, lowest from 3 to 8 GHz", "sparams", "s21_min_db"),
@@ -335,7 +339,9 @@ class Sheet:
                "model/liawake_lna.sv is a real-number model: its band gain comes from the circuit's small-signal equations, its wake "
                "transient is a delay and a settling fitted to the wake bench. The model bench runs the model and the transistors at "
                "each corner's own point; s21_err_db, |model - transistors| of S21 at 5.5 GHz, is the locked row model_s21 (<= 1 dB); "
-               "the other figures are printed, not gated. Beside them, the wake bench's wake_ns at the same point.", "")
+               "the other figures are printed, not gated. Beside them, the wake bench's wake_ns at the same point: the fit pins the "
+               "envelope's 1 dB point to it (model/params.py, design note 25), so the two wake times agree by construction and "
+               "show only that the committed parameters are this run's; the envelope's early part is the fit's own.", "")
         runs, rows = self.run.figures.get("model", {}), []
         for corner in self.run.corners:
             p = self.run.own(corner)
@@ -403,6 +409,7 @@ def main():
     parser.add_argument("--core", default="build/signoff/core", help="the folder of `signoff run signoff/core.toml`")
     parser.add_argument("--commit", help="the commit of the run (default: this checkout's, if the run's tracked inputs equal it)")
     parser.add_argument("--out", default="doc", help="where datasheet.md and the plots go")
+    parser.add_argument("--pending", help="the open list to print (default: the run checkout's signoff/pending); the list as brought up to date after that run")
     parser.add_argument("--partial", action="store_true", help="development only: mark what the run lacks instead of stopping")
     args = parser.parse_args()
     # The project's own files (configuration, pending list, README, decks) are read from the checkout the run folder
@@ -411,6 +418,10 @@ def main():
     if not Path(args.run).is_dir():
         raise SystemExit(f"datasheet: no run folder {args.run}; run `signoff run {CONFIG}` first (make check), or give RUN=")
     args.run, args.core, args.out = (Path(a).resolve() for a in (args.run, args.core, args.out))
+    if args.pending:
+        args.pending = Path(args.pending).resolve()
+        if not args.pending.is_file():
+            raise SystemExit(f"datasheet: no open list {args.pending}")
     top = subprocess.run(["git", "-C", str(args.run), "rev-parse", "--show-toplevel"], capture_output=True, text=True)
     if top.returncode and not args.commit:
         raise SystemExit(f"datasheet: {args.run} is in no git checkout, so its commit is unknown: give COMMIT=")

@@ -349,7 +349,9 @@ header_held_off, each patched into a copy with `make extracted`, still
 gave no wake_ns at tt. twotone 32 s against 47 s, englitch 109 against
 157 s, vddramp 67 against 95 s, misuse 50 against 60 s, their figures the
 same to 6 digits. A replay of the spec check's 176 runs in its order with
-those times estimated the whole CI at ~37..44 min; the CI run that follows
-this note says the time (signoff/pending, ci-time). The 30 minutes would
-need fewer runs (the locked rows fix them) or a coarser grid (28 points a
-period: 15 % faster, the gain 0.03..0.05 dB lower; not taken).
+those times estimated the whole CI at ~37..44 min (a coarser grid, 28
+points a period, would be 15 % faster with the gain 0.03..0.05 dB lower;
+not taken). `.ci/run` on a clean clone of 856a1d7, with these benches and
+the model's bench and Zin faults added, took 21.3 min (1,280 s): spec
+1,023 s, faults 217 s, SIGNOFF PASS. The estimate had scaled from the
+earlier CI runs' times, which were slower per run than this one.

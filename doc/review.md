@@ -5,7 +5,10 @@ second round (R16..R20): the bench, row or printed figure that shows it,
 and what it showed at this stage.
 Run named here: **CI**, `.ci/run` (`make check`: the core drawn and
 extracted, `signoff run signoff/core.toml`, then the whole `signoff run
-signoff/liawake.toml`) on a clean clone of commit c223b59, 2026-12-23.
+signoff/liawake.toml`) on a clean clone of commit c223b59, 2026-12-23;
+R17, R18 and R20 name the CI run of 856a1d7 (21.3 min, SIGNOFF PASS for
+the core and the macro), whose row figures are the README's table now
+and equal c223b59's to the digits quoted below but for those rows.
 Its rows are the README's table; the other figures named here are printed
 by its benches (each point's run.log), over the vdd {1.35, 1.65} x temp
 {-40, 85} box at tt, slow and fast, the tt point and the mismatch samples
@@ -32,7 +35,7 @@ as schematic.
 | R15 bias current | row power; wake `ic1_ma`, `ic2_ma`, `ic3_ma` | met: 28.93 mW at tt (limit 30); Q1, Q2, Q3 at 5.07, 5.21, 8.05 mA (wake bench, tt point, CI) |
 | N1 self-heating | sparams `ic1_ma` over the box against 5 mA | Q1 4.50..6.00 mA over the box and the mismatch samples (CI); its replica is one Nx=1 instance at Q1's current density and heat per instance |
 | R16 no bench probes inside a drawn device | benches/sparams.sp takes Cd from Ld's branch current over v(cd) (no vector inside XCD); every bench runs on the extracted lna_input and lna_bias | met: every sparams run of CI printed s21_min_db on the extracted core (43 runs: box, tt point, 30 mismatch samples) |
-| R17 the model's simple equations describe another circuit | the model bench, model_s21 | not built yet (the model is the next issue); listed in signoff/pending |
-| R18 the planned Zin faults could not be caught | the Zin tests and their two planted faults | not built yet (next issue); listed in signoff/pending |
+| R17 the model's simple equations describe another circuit | the model bench, row model_s21; its av1 and rezin against the sparams bench's | met (CI of 856a1d7): the band gain is a nodal analysis of the circuit as built on physical parameters (model/params_*.svh, from op vectors, resistor and capacitor values and the extracted wiring; no gain is a parameter); s21_err_db 0.0007, 0.0185, 0.0025 dB at tt, slow, fast, and 0.020..0.070 dB at 3 and 8 GHz; Av1 within 0.022 dB and rezin_8_ohm within 0.07 ohm of the sparams bench at each corner (model/params.py's runs). The simple Cd/(Gm Ccb) stays for the Zin tests (rezin_simple_ohm) |
+| R18 the planned Zin faults could not be caught | the Zin tests (make zin-tests, in make check) and the faults swapped_ls_ld and parameter_default | met (CI of 856a1d7): zin tests 4 passed, 0 failed; swapped_ls_ld (Ld where f_low takes Ls) caught by the crossings case, which also asserts that f_L does not move with Ld; parameter_default (RC1 given a working default) caught by the missing-parameter case, which leaves out each of the 180 parameters in turn and wants the model's own $fatal naming it |
 | R19 the margin run left out the b1-c1 load and the strap | noise and sparams at slow, 1.35 V, 85 C on the extracted core; layout/core.py's printed strap | met: NF 4.03 dB, S21 12.82 dB there (CI). The margin was bought with b1-c1 10 fF and 0.3 ohm (design note 18); as drawn, b1-c1 is 2.1 fF and the strap 0.032 ohm, plus 0.234 ohm of via farms at their worst: 0.27 ohm in lna_top's RSTRAP and in RE1R |
-| R20 a datasheet from the rows' figures | the datasheet's generator | not built yet (next issue) |
+| R20 a datasheet from the rows' figures | scripts/datasheet.py, doc/datasheet.md | met (from the CI run of 856a1d7): every printed figure from each run's log, S21 at 5.5 GHz 16.46 / 18.70 / 19.98 dB (min / typ / max), its band maximum up to 24.04 dB (the largest s21_max_db of the run), S22 up to -4.95 dB in band and -1.36 dB over 0.5..20 GHz (from the Touchstone files) |
