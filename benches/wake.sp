@@ -14,19 +14,16 @@
 *    two 50 ns halves must agree within 0.1 dB (ref_settled_db).
 * 2. wake: from an en-low operating point with iref stopped (review case 1:
 *    the macro wakes from zero bias and its iref line charges inside the
-*    wake): en and iref on 50..500 ns, off 500..600 ns, on 600..900 ns, off
-*    to 950 ns.
-* Lengths: the first on period holds the power's window (400..500 ns; the
-* supply current still settles after 200 ns) and a bias that creeps (the
-* planted fault slow_vb1); the second needs only its wake and its two 50 ns
-* windows; in the last sleep the highest VCE came 3..6 ns after en fell,
-* and its last 50 ns stayed 0.3 V or more below that (the 150/1150 ns
-* schedule at the three corners' own points). A run's time is its number
-* of steps, one a grid point: 1060 ns in all, in place of 1300. Against
-* that schedule, at those points (signoff sim, tt, slow, fast), the
-* figures moved by at most 0.0001 dB (wake_gain_db), 0 ns (wake_ns),
-* 0.03 mV (vce_max_v) and 0 mW (power_mw), in 50..60 % of the time with
-* the solver below.
+*    wake): en and iref on 50..400 ns, off 400..500 ns (R9's 100 ns of
+*    sleep), on 500..750 ns, off to 800 ns.
+* Lengths: a run's time is its number of steps, one a grid point, so each
+* period is as short as its figures allow (design notes 26 and 27). The
+* first on period holds the power's window (300..400 ns: the supply current
+* settled to 1 % at most 217 ns after en over the box, CI of 856a1d7) and a
+* bias that creeps (the planted fault slow_vb1); the second its wake
+* (<= 150 ns) and its two 50 ns windows; in the last sleep the highest VCE
+* came 3..6 ns after en fell, and its last 50 ns stayed 0.3 V or more below
+* that. 910 ns in all, in place of 1060 (and 1300 before note 26).
 * Gain = output amplitude over the source's available amplitude (half its
 * open-circuit amplitude, taken from node src), so a matched, linear macro
 * reads S21. Amplitudes are one-period DFTs at 5.5 GHz on a uniform grid of
@@ -48,14 +45,19 @@
 * own points, its factor time half the default's, ~20 % less time in all
 * (the noise bench keeps the default: kit notes)
 .option klu
+* Newton's tolerance 1e-3 in place of the project's 1e-4: the step is held
+* at the grid's 5.68 ps, so the tolerance sets only the iterations a step;
+* at tt's own point wake_ns moved 0.006 ns and power_mw 0.014 mW, in 16 %
+* less time (design note 27)
+.option reltol=1e-3
 * ena = 1: en and iref high from t=0 (reference run); ena = 0: the wake run
 .param ena=0
 vdd vdd 0 {vdd}
-ven en 0 pwl(0 {ena*vdd} 50n {ena*vdd} 51n {vdd} 500n {vdd} 501n 0 600n 0
-+ 601n {vdd} 900n {vdd} 901n 0)
+ven en 0 pwl(0 {ena*vdd} 50n {ena*vdd} 51n {vdd} 400n {vdd} 401n 0 500n 0
++ 501n {vdd} 750n {vdd} 751n 0)
 * the reference's 100 uA, switched with en; viref measures it for the power
-iref 0 irefs pwl(0 {ena*100u} 50n {ena*100u} 51n 100u 500n 100u 501n 0 600n 0
-+ 601n 100u 900n 100u 901n 0)
+iref 0 irefs pwl(0 {ena*100u} 50n {ena*100u} 51n 100u 400n 100u 401n 0 500n 0
++ 501n 100u 750n 100u 751n 0)
 viref irefs iref 0
 * 5.5 GHz tone, -40 dBm available from 50 ohm: open-circuit amplitude
 * 2 sqrt(2 * 50 ohm * 1e-7 W) = 6.325 mV
@@ -123,7 +125,7 @@ destroy all
 alterparam ena=0
 reset
 save v(en) v(src) v(rfout) v(vdd) i(vdd) i(viref) $hbt_nodes $hbt_ic1 $hbt_ic2 $hbt_ic3
-tran $&dt 950n 0 $&dt
+tran $&dt 800n 0 $&dt
 let refvce = $s_refvce
 * en's 50 % points
 let vh = v(vdd)[0]/2
@@ -131,8 +133,8 @@ meas tran t50a when v(en)=$&vh rise=1
 meas tran t50b when v(en)=$&vh rise=2
 * supply power and collector currents over the last 100 ns of the first on
 * period; the iref pin's current counts in the power (plan)
-meas tran ivdd avg i(vdd) from=400n to=500n
-meas tran irefm avg i(viref) from=400n to=500n
+meas tran ivdd avg i(vdd) from=300n to=400n
+meas tran irefm avg i(viref) from=300n to=400n
 let ic1v = 0
 foreach q $hbt_ic1
   let ic1v = ic1v + $q
@@ -145,9 +147,9 @@ let ic3v = 0
 foreach q $hbt_ic3
   let ic3v = ic3v + $q
 end
-meas tran ic1avg avg ic1v from=400n to=500n
-meas tran ic2avg avg ic2v from=400n to=500n
-meas tran ic3avg avg ic3v from=400n to=500n
+meas tran ic1avg avg ic1v from=300n to=400n
+meas tran ic2avg avg ic2v from=300n to=400n
+meas tran ic3avg avg ic3v from=300n to=400n
 let vddv = v(vdd)[0]
 let pmw = 1000*vddv*(irefm - ivdd)
 let ic1ma = 1000*ic1avg
@@ -235,11 +237,11 @@ let gdb = 20*log10(ao/ain + 1e-9)
 let te = time[ia , ib]
 * the supply current over one tone period (the tone's ripple averaged out):
 * idd_settle_ns is en's first 50 % point to the last window, within the
-* first on period, more than 1 % from its mean over 400..500 ns
+* first on period, more than 1 % from its mean over 300..400 ns
 let ci = avg(-i(vdd))*(k+1)
 let iw = (ci[ia , ib]-ci[ja , jb])/np
-let m4 = floor(400n/dt+0.5) - np
-let m5 = floor(500n/dt+0.5) - np
+let m4 = floor(300n/dt+0.5) - np
+let m5 = floor(400n/dt+0.5) - np
 let ifin = mean(iw[m4 , m5])
 let ma = ceil(t50a/dt)
 let iout = abs(iw[ma , m5] - ifin) gt 0.01*ifin
@@ -271,29 +273,29 @@ unset wr_vecnames
 setplot $p_wake
 *
 * one on period at a time: windows that start at or after en's 50 % point
-* and end by the period's end (en's next fall starts at 500 and 900 ns)
+* and end by the period's end (en's next fall starts at 400 and 750 ns)
 let ta = t50a
-let tb = 500n
+let tb = 400n
 let ma = ceil(ta/dt)
 let mb = floor(tb/dt+0.5) - np
 let out = abs(gdb[ma , mb] - fdb) gt 1
 let moved1 = vecmax(out)
 let wake1 = 1e9*(vecmax(out*te[ma , mb]) - ta)
-let w1 = floor(400n/dt+0.5) - np
-let w2 = floor(450n/dt+0.5) - np
+let w1 = floor(300n/dt+0.5) - np
+let w2 = floor(350n/dt+0.5) - np
 let g1 = 20*log10(mean(ao[w1 , w2])/ain)
 let g2 = 20*log10(mean(ao[w2 , mb])/ain)
 let set1 = abs(g2-g1)
 let gend1 = g2
 let ta = t50b
-let tb = 900n
+let tb = 750n
 let ma = ceil(ta/dt)
 let mb = floor(tb/dt+0.5) - np
 let out = abs(gdb[ma , mb] - fdb) gt 1
 let moved2 = vecmax(out)
 let wake2 = 1e9*(vecmax(out*te[ma , mb]) - ta)
-let w1 = floor(800n/dt+0.5) - np
-let w2 = floor(850n/dt+0.5) - np
+let w1 = floor(650n/dt+0.5) - np
+let w2 = floor(700n/dt+0.5) - np
 let g1 = 20*log10(mean(ao[w1 , w2])/ain)
 let g2 = 20*log10(mean(ao[w2 , mb])/ain)
 let set2 = abs(g2-g1)

@@ -8,8 +8,15 @@ in its PNG metadata: datasheet_sparams.png, datasheet_nf.png,
 datasheet_im3.png, datasheet_wake.png.
 """
 import io
+import sys
+from pathlib import Path
 
 import numpy as np
+
+# en's edges in the wake run come from that run's own deck (run.sp), read by
+# the model's parameter script, so the schedule is written in benches/wake.sp only
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+from params import en_edges  # noqa: E402
 
 BAND = (3e9, 8e9)
 STYLE = {"tt": ("k", "-"), "slow": ("tab:blue", "--"), "fast": ("tab:red", "-.")}
@@ -166,15 +173,17 @@ def make_all(sheet, out, label):
         if "wake_gain_db" in fig_w:
             ax1.axhspan(fig_w["wake_gain_db"] - 1, fig_w["wake_gain_db"] + 1, color="tab:green", alpha=0.2, label="final gain +-1 dB")
         ax2.plot(data[:, 0] * 1e9, data[:, 2] * 1e3, "tab:blue", lw=1)
+        rises, falls = en_edges(str(d / "run.sp"))
         for ax in (ax1, ax2):
-            for edge, word in ((50, "en up"), (500, "en down"), (600, "en up"), (900, "en down")):
+            for edge in rises + falls:
                 ax.axvline(edge, color="0.6", lw=0.7, ls=":")
             ax.grid(alpha=0.3)
-        for edge, key in ((50, "wake1_ns"), (600, "wake2_ns")):
+        for edge, key in zip(rises, ("wake1_ns", "wake2_ns")):
             if key in fig_w:
                 ax1.axvline(edge + fig_w[key], color="tab:red", lw=0.8, ls="--")
         ax1.set(ylabel="gain at 5.5 GHz (dB)", ylim=(max(-60, data[:, 1].min() - 2), fig_w.get("wake_gain_db", 20) + 6))
-        ax2.set(xlabel="time (ns); en rises at 50 and 600 ns, falls at 500 and 900 ns", ylabel="supply current (mA)")
+        ax2.set(xlabel="time (ns); en rises at %s ns, falls at %s ns" % (" and ".join(f"{e:.0f}" for e in rises),
+                " and ".join(f"{e:.0f}" for e in falls)), ylabel="supply current (mA)")
         ax1.legend(fontsize=7, loc=(0.17, 0.4))
         fig.tight_layout(rect=(0, 0.02, 1, 1))
         save(fig, "datasheet_wake.png", "Wake transient at tt, 1.5 V, 27 C, from the wake bench's wake.dat: gain (one-period DFT at 5.5 GHz, "

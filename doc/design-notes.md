@@ -355,3 +355,32 @@ not taken). `.ci/run` on a clean clone of 856a1d7, with these benches and
 the model's bench and Zin faults added, took 21.3 min (1,280 s): spec
 1,023 s, faults 217 s, SIGNOFF PASS. The estimate had scaled from the
 earlier CI runs' times, which were slower per run than this one.
+
+### 27. The same CI took 47.7 min on another machine
+Run: `.ci/run` on a clean clone of 050ccb6 (the tree of 856a1d7 plus
+documents), 8 cores, empty HOME: 2,861 s (47.7 min), SIGNOFF PASS, every
+figure as in 856a1d7's run; spec 2,262 s, faults 513 s. Its wake runs took
+364 s each on average against 157..165 s in note 26: this machine is ~2.2
+times slower a run, so a CI time is the machine's as much as the
+project's. From its run folders' file times, the spec check's CPU time was
+~17,700 s, of which the 33 wake runs 12,000 s (68 %), twotone 1,980 s,
+englitch 1,890 s, vddramp 1,150 s, misuse 615 s.
+Cause: the wake run is still the bulk. Its steps are held at the 5.68 ps
+grid, so its time is its simulated length, and each step took ~3 Newton
+iterations at the project's reltol of 1e-4 (note 26's rusage).
+Fix: the wake run is 800 ns in place of 950: the first on period ends at
+400 ns with the power's window at 300..400 ns (the supply current was
+settled to 1 % at most 217 ns after en over the box, slow, 1.35 V, 85 C,
+in 050ccb6's run), R9's 100 ns of sleep, a second on period of 250 ns
+(its wake within 150 ns and its two 50 ns windows), 50 ns of last sleep;
+and reltol 1e-3 in this bench alone (the step is fixed, so the tolerance
+sets only the iterations). Against the old bench, `signoff sim ... wake
+--samples 0 -j 1` at four points (tt's, slow's and fast's own points and
+slow, 1.35 V, -40 C), each against 050ccb6's CI: wake_ns moved at most
+0.023 ns, wake_gain_db 0.0009 dB, vce_max_v 0.5 mV, power_mw at tt 28.934
+-> 28.965 mW (0.014 mW of it the tolerance alone, at tt); settled_db rose
+to at most 0.023 dB (slow, 85 C; its limit 0.1) and idd_settle_ns moved by
+up to -20 ns at slow, 85 C, against the later window. The planted faults
+slow_vb1 (the first on period ends 0.72 dB against a final 18.58 dB) and
+header_held_off (final gain -69.3 dB) still gave no wake_ns. The old and
+the new bench run side by side at tt: 295 s against 192 s (35 % less).
