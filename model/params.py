@@ -266,8 +266,9 @@ def tree_state():
     try:
         head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
                               text=True, check=True).stdout.strip()
+        # its own outputs excluded: the first corner's file would mark the next two
         dirty = subprocess.run(["git", "status", "--porcelain", "--", "ip", "benches", "layout",
-                                "model", "signoff", "Makefile"],
+                                "model", "signoff", "Makefile", ":(exclude)model/params_*.svh"],
                                capture_output=True, text=True, check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError):
         return "uncommitted tree (no git)"
