@@ -90,11 +90,14 @@ in CI. Pictures: doc/lna_input.png, doc/lna_bias.png
 
 Run: `.ci/run` (`make check`: the core drawn and extracted, the model's
 Zin tests, `signoff run signoff/core.toml`, then the whole `signoff run
-signoff/liawake.toml`) on a clean clone of commit 856a1d7 with ../shared
-beside it and an empty HOME, 2026-12-23, in 21.3 minutes (1,280 s) on 8
-cores. Verdicts: zin tests 4 passed, 0 failed; SIGNOFF PASS for the core
-(drc, lvs, pex, its two block rows); SIGNOFF PASS for the macro: spec 40
-of 40 (model_s21 met at every corner, worst 0.0185 dB at slow), faults 5
+signoff/liawake.toml`) on a clean clone of commit 85345bc with ../shared
+beside it and an empty HOME, 2026-12-23, in 41.8 minutes (2,507 s) on 8
+cores of a machine ~2.2 times slower a simulation than the one where
+856a1d7's CI took 21.3 minutes (design note 27; the issue's 30 minutes
+stand in signoff/pending). Verdicts: zin tests 4 passed, 0 failed;
+SIGNOFF PASS for the core (drc, lvs, pex, its two block rows); SIGNOFF
+PASS for the macro: spec 40 of 40 (model_s21 met at every corner, worst
+0.0185 dB at slow), faults 5
 of 5 (header_held_off, no_iref_loss_pullup, slow_vb1 on the circuit;
 swapped_ls_ld and parameter_default on the model, caught by the Zin
 tests' crossings and missing-parameter cases). The two stretch rows were
@@ -119,17 +122,17 @@ plots.
 | S11, highest from 3 to 8 GHz | at most -6 | -9.8366 | dB | fast temp=-40 vdd=1.35 | -11.637 | -9.8366 | met on the schematic |
 | noise figure from .noise, highest from 3 to 8 GHz | at most 4.5 | 4.0348 | dB | slow temp=85 vdd=1.35 | 2.0372 | 4.0348 | met on the schematic |
 | input IP3, tones at 5.4 and 5.6 GHz | at least -12 | -8.9619 | dBm | slow temp=85 vdd=1.35 | -8.9619 | -6.9421 | met on the schematic |
-| enable edge to gain within 1 dB of final | at most 150 | 62.909 | ns | slow temp=85 vdd=1.35 | 43.529 | 62.909 | met on the schematic |
+| enable edge to gain within 1 dB of final | at most 150 | 62.926 | ns | slow temp=85 vdd=1.35 | 43.54 | 62.926 | met on the schematic |
 | supply current with enable low, at 85 C | at most 2 | 0.0754 | uA | fast temp=85 vdd=1.65 | 0.0078937 | 0.0754 | met on the schematic |
-| supply power, enabled, at the typical corner | at most 30 | 28.934 | mW | tt | 28.934 | 28.934 | met on the schematic |
-| highest collector-to-emitter voltage of any HBT, off, waking, on and switching off | at most 1.5 | 1.4439 | V | fast temp=-40 vdd=1.65 | 0.97516 | 1.4439 | met on the schematic |
+| supply power, enabled, at the typical corner | at most 30 | 28.965 | mW | tt | 28.965 | 28.965 | met on the schematic |
+| highest collector-to-emitter voltage of any HBT, off, waking, on and switching off | at most 1.5 | 1.4435 | V | fast temp=-40 vdd=1.65 | 0.97557 | 1.4435 | met on the schematic |
 | highest collector-to-emitter voltage of any HBT under the two-tone signal | at most 1.5 | 1.4257 | V | fast temp=-40 vdd=1.65 | 0.91942 | 1.4257 | met on the schematic |
 | SystemVerilog model against the transistors, S21 at 5.5 GHz | at most 1 | 0.018512 | dB | slow | 0.000726 | 0.018512 | met on the schematic |
 | S21, lowest from 3 to 8 GHz, mismatch | at least 12 | 15.69 | dB | tt sample 19 | 15.69 | 16.296 | met on the schematic |
 | S11, highest from 3 to 8 GHz, mismatch | at most -6 | -10.475 | dB | tt sample 19 | -11.987 | -10.475 | met on the schematic |
 | noise figure, highest from 3 to 8 GHz, mismatch | at most 4.5 | 2.98 | dB | tt sample 16 | 2.8199 | 2.98 | met on the schematic |
 | input IP3 at 5.5 GHz, mismatch | at least -12 | -8.3742 | dBm | tt sample 16 | -8.3742 | -7.5505 | met on the schematic |
-| wake-up, mismatch | at most 150 | 47.108 | ns | tt sample 9 | 43.915 | 47.108 | met on the schematic |
+| wake-up, mismatch | at most 150 | 47.159 | ns | tt sample 9 | 43.921 | 47.159 | met on the schematic |
 | S11, highest from 3 to 8 GHz (stretch) | at most -10 | -9.8366 | dB | fast temp=-40 vdd=1.35 | -11.637 | -9.8366 | missed on the schematic (stretch) |
 | noise figure, highest from 3 to 8 GHz (stretch) | at most 3.5 | 4.0348 | dB | slow temp=85 vdd=1.35 | 2.0372 | 4.0348 | missed on the schematic (stretch) |
 | Edwards-Sinsky mu, lowest from 0.5 to 20 GHz: unconditionally stable (R4, R5) | at least 1 | 1.08 |  | fast temp=-40 vdd=1.35 | 1.08 | 1.4222 | met on the schematic |
@@ -137,8 +140,8 @@ plots.
 | S11, highest from 3 to 8 GHz, typical corner | at most -6 | -11.145 | dB | tt | -11.145 | -11.145 | met on the schematic |
 | noise figure, highest from 3 to 8 GHz, typical corner | at most 4.5 | 2.9102 | dB | tt | 2.9102 | 2.9102 | met on the schematic |
 | input IP3 at 5.5 GHz, typical corner | at least -12 | -7.9276 | dBm | tt | -7.9276 | -7.9276 | met on the schematic |
-| enable edge to gain within 1 dB of final, typical corner | at most 150 | 44.818 | ns | tt | 44.818 | 44.818 | met on the schematic |
-| highest VCE of any HBT, off, waking, on and switching off, typical corner | at most 1.5 | 1.1874 | V | tt | 1.1874 | 1.1874 | met on the schematic |
+| enable edge to gain within 1 dB of final, typical corner | at most 150 | 44.824 | ns | tt | 44.824 | 44.824 | met on the schematic |
+| highest VCE of any HBT, off, waking, on and switching off, typical corner | at most 1.5 | 1.1872 | V | tt | 1.1872 | 1.1872 | met on the schematic |
 | highest VCE of any HBT under the two-tone signal, typical corner | at most 1.5 | 1.0811 | V | tt | 1.0811 | 1.0811 | met on the schematic |
 | supply current with enable low at 85 C, typical corner, both supplies | at most 2 | 0.023629 | uA | tt temp=85 vdd=1.65 | 0.022828 | 0.023629 | met on the schematic |
 | highest VCE of any HBT when iref stops while the macro is on | at most 1.5 | 1.4137 | V | fast temp=-40 vdd=1.65 | 1.2395 | 1.4137 | met on the schematic |

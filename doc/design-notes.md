@@ -384,3 +384,14 @@ up to -20 ns at slow, 85 C, against the later window. The planted faults
 slow_vb1 (the first on period ends 0.72 dB against a final 18.58 dB) and
 header_held_off (final gain -69.3 dB) still gave no wake_ns. The old and
 the new bench run side by side at tt: 295 s against 192 s (35 % less).
+`.ci/run` on a clean clone of 85345bc (this bench and the model's
+parameters regenerated from it), same machine as 050ccb6's run: 2,507 s
+(41.8 min), SIGNOFF PASS for the core and the macro, spec 40 of 40,
+faults 5 of 5; spec 2,052 s, faults 386 s. Its 33 wake runs took ~9,800
+CPU-s against ~12,000 (297 s a run against 364: under eight runs at once
+the cut was 18 %, not the 35 % of two side by side), and twotone, whose
+bench did not change, took 2,690 against 1,980 CPU-s: the same runs vary
+by a third from one CI to the next here. The issue's 30 minutes stand in
+signoff/pending (ci-time) with both machines' figures. Not taken: a
+28-point grid (note 26: ~12 % fewer steps, the gain 0.03..0.05 dB low);
+fewer wake runs (the box and the 20 mismatch samples are the lock's).
