@@ -28,7 +28,9 @@ CORNER ?= tt
 
 # the corners and their own points, read from the locked limits
 corners := $(shell awk '/^\[\[corner\]\]/{c=1} c && /^name *=/{gsub(/[" ]/,"",$$0); sub(/name=/,""); printf "%s ", $$0; c=0}' $(LIMITS))
-corner_key = $(shell awk -v want='$(CORNER)' -v key='$(1)' '/^\[\[corner\]\]/{c=0} /^name *=/{gsub(/[" ]/,""); c=($$0=="name=" want)} c && $$1==key {print $$3; exit}' $(LIMITS))
+# $(call corner_of,CORNER,KEY): KEY (vdd, temp) of that corner's own point
+corner_of = $(shell awk -v want='$(1)' -v key='$(2)' '/^\[\[corner\]\]/{c=0} /^name *=/{gsub(/[" ]/,""); c=($$0=="name=" want)} c && $$1==key {print $$3; exit}' $(LIMITS))
+corner_key = $(call corner_of,$(CORNER),$(1))
 
 VDD  ?= $(call corner_key,vdd)
 TEMP ?= $(call corner_key,temp)
@@ -65,7 +67,6 @@ wake: corner-known extracted
 # sparams (the check of the model's Av1 and Re[Zin]); model/params.py then
 # adds the extracted wiring and writes model/params_<corner>.svh.
 MODEL_RUNS := build/model
-corner_of = $(shell awk -v want='$(1)' -v key='$(2)' '/^\[\[corner\]\]/{c=0} /^name *=/{gsub(/[" ]/,""); c=($$0=="name=" want)} c && $$1==key {print $$3; exit}' $(LIMITS))
 MODEL_SIM = signoff sim $(CONFIG) $(2) --corner $(1) --at vdd=$(call corner_of,$(1),vdd) --at temp=$(call corner_of,$(1),temp) --samples 0
 
 model-tools:
