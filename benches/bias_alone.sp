@@ -1,12 +1,9 @@
-* bias_alone: lna_bias by itself, its loads ideal, waking from zero bias
-* Prints: vb1_settle_ns (en's 50 % point to the last time vb1 is more than
-* 2 mV from its final value), vb1_final_v, vb2_final_v, vb4_final_v (at
-* 300 ns), swn_low_ns (en's edge to sw_n below 0.2 V: the header fully on).
-* The block's row in signoff/core.toml: on the extracted layout it shows
-* that the drawn bias cell still wakes in its share of the 150 ns.
-* Loads: vb1 through RB1 (2 kohm) into Cin plus Q1's base (5.5 pF), vb2
-* through RB2 (5 kohm) into Cc2 plus Q2's base (1.4 pF), vb4 on M4's gate
-* (1 pF), sw_n on the header's gate (25 pF). en and iref rise at 20 ns.
+* bias_alone: lna_bias by itself, waking from zero bias into ideal loads
+* The drawn bias cell must still wake within its share of the 150 ns: vb1
+* is timed from en's 50 % point to its last excursion beyond 2 mV of its
+* value at 300 ns. vb1 drives RB1 (2 kohm) into Cin plus Q1's base (5.5 pF),
+* vb2 drives RB2 (5 kohm) into Cc2 plus Q2's base (1.4 pF), vb4 sees M4's
+* gate (1 pF) and sw_n the header's gate (25 pF). en and iref rise at 20 ns.
 vdd vdd 0 {vdd}
 ven en 0 pwl(0 0 20n 0 21n {vdd})
 iref 0 iref pwl(0 0 20n 0 21n 100u)

@@ -1,15 +1,10 @@
-* hbts.inc: the HBTs of lna_top, instance x1, in one place for the benches
-* (sparams, wake, twotone, misuse, enpulse, vddramp). Included inside a
-* .control block; it only sets lists:
-*   hbt_vce_q1 .. hbt_vce_q2r  collector node minus emitter node, each HBT
-*   hbt_vce                    all of them
-*   hbt_nodes                  the nodes those use, for save
-*   hbt_ic1 hbt_ic2 hbt_ic3    each stage's collector currents, to be summed
-*   hbt_q1 hbt_q2 hbt_q3       each stage's instances (x1.xin.xq1a ...), for
-*                              op vectors @q.{$i}.qnpn13g2[...] (modelparams)
-* Q1 is 16 Nx=1 instances, each on its own ballast (emitters ea..ep); Q2's
-* 4 and Q3's 3 instances share their pins; Q1R and Q2R are the replicas.
-* A new HBT in ip/ is added here and nowhere else.
+* hbts.inc: the HBTs of lna_top (instance x1) for every bench, in one place
+* Included inside a .control block, it only sets lists: each HBT's collector
+* node minus its emitter node, by stage (hbt_vce_q1 .. hbt_vce_q2r) and all
+* together (hbt_vce); the nodes those use (hbt_nodes, for save); each stage's
+* collector currents (hbt_ic1 .. hbt_ic3); and each stage's instances
+* (hbt_q1 .. hbt_q3) for op vectors. Q1 is 16 Nx=1 instances, each on its
+* own ballast (emitters ea..ep); Q2's four and Q3's three share their pins.
 set hbt_vce_q1 = ( v(x1.c1)-v(x1.xin.ea) v(x1.c1)-v(x1.xin.eb) v(x1.c1)-v(x1.xin.ec) v(x1.c1)-v(x1.xin.ed) v(x1.c1)-v(x1.xin.ee) v(x1.c1)-v(x1.xin.ef) v(x1.c1)-v(x1.xin.eg) v(x1.c1)-v(x1.xin.eh) v(x1.c1)-v(x1.xin.ei) v(x1.c1)-v(x1.xin.ej) v(x1.c1)-v(x1.xin.ek) v(x1.c1)-v(x1.xin.el) v(x1.c1)-v(x1.xin.em) v(x1.c1)-v(x1.xin.en) v(x1.c1)-v(x1.xin.eo) v(x1.c1)-v(x1.xin.ep) )
 set hbt_vce_q2 = ( v(x1.out2)-v(x1.xs2.e2) )
 set hbt_vce_q3 = ( v(x1.vddsw)-v(x1.xout.e3) )

@@ -1,12 +1,9 @@
-* input_alone: lna_input by itself, its neighbours ideal, S11 at 5.5 GHz
-* Prints: s11_5p5_db, rezin_5p5_ohm, imzin_5p5_ohm (the input seen from a
-* 50 ohm port at rfin) and ic1_ma (Q1's collector current, from vddsw).
-* The block's row in signoff/core.toml: on the extracted layout it shows
-* that the drawn input stage still matches, apart from the rest of the
-* macro. Neighbours: Q1's replica bias as in lna_bias (an ideal 312 uA into
-* Q1R, RB1R, RE1R), an ideal rail at vdd less the header's drop, the coils
-* Ls and Ld as ideal L with their Q = 10 loss, the emitter strap, and
-* stage 2's input at cd as 0.2 pF in parallel with 1 kohm (R1).
+* input_alone: lna_input by itself with ideal neighbours, S11 at 5.5 GHz
+* The drawn input stage must still match apart from the rest of the macro.
+* Q1 is biased by its replica as in lna_bias (an ideal 312 uA into Q1R,
+* RB1R and RE1R), the rail is vdd less the header's drop, Ls and Ld are
+* ideal coils with their Q = 10 loss beside the emitter strap, and stage 2's
+* input at cd is 0.2 pF in parallel with 1 kohm.
 vsw vddsw 0 {vdd - 0.03}
 ib vddsw vb1 dc 312u
 XQ1R vb1 xb1 xe1 0 npn13G2 Nx=1

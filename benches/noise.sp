@@ -1,19 +1,10 @@
-* noise: noise figure of lna_top from .noise, 50 ohm source into rfin,
-* rfout into a noiseless 50 ohm load, 3 to 8 GHz
-* Prints (locked names): nf_max_db (highest from 3 to 8 GHz), nf_5p5_db;
-* and nf_3_db, nf_8_db for the datasheet. Writes nf.dat (NF in dB against
-* frequency) in its run folder.
-*
-* The source resistor is noiseless here (noisy=0) and its 290 K noise is
-* added by hand: F = 1 + inoise_amp^2 / (4 k 290 K 50 ohm), where inoise_amp
-* is the amplifier's noise referred to the source's open-circuit voltage.
-* This is the same F as a 290 K source resistor with
-* NF = 10 log10(inoise^2 / (4 k 290 K 50 ohm)), without relying on a
-* resistor's temp= in noise: ngspice 45 takes its noise temperature as
-* temp (in C) + TNOM (in K), 317 K for temp=16.85, not 290 K. At tt a
-* source made noisy at a true 290 K (temp=-10.15 under TNOM 27 C) gave
-* this bench's NF to 1e-4 dB.
-* The default matrix solver stays: KLU breaks .noise.
+* noise: noise figure of lna_top from .noise, 3 to 8 GHz
+* The source and load resistors are noiseless and the source's 290 K noise
+* is added by hand, F = 1 + inoise^2 / (4 k 290 K 50 ohm), because ngspice
+* 45 takes a resistor's noise temperature as temp in C plus TNOM in K. At tt
+* a source made noisy at a true 290 K gave the same NF to 1e-4 dB. The
+* default matrix solver stays, since KLU breaks .noise. nf.dat (NF against
+* frequency) is left in the run folder.
 .include ip/lna_top.sp
 vdd vdd 0 {vdd}
 ven en 0 {vdd}

@@ -1,11 +1,8 @@
 * sparams: S-parameters of lna_top, 50 ohm ports, 0.5 to 20 GHz
-* Prints (locked names): s21_min_db s21_max_db s11_max_db s22_max_db
-* s12_max_db (3..8 GHz), k_min mu_min (0.5..20 GHz), s21_5p5_db; and for
-* the review table: av1_3_db av1_5p5_db av1_8_db (|v(cd)/v(b1)|),
-* rin2_3_ohm with rin2_need_ohm = 10/(w Cd) at 3 GHz (R1), rezin_min_ohm
-* (0.5..20 GHz, R5), rezin_8_ohm (R14), ic1_ma ic2_ma ic3_ma, the bias-node margins (R7) and
-* M4's VDS and its margin over VDSAT (m4_vds_v, m4_vds_margin_v).
-* Writes lna.s2p (Touchstone) in its run folder.
+* The band figures are taken from 3 to 8 GHz and the stability figures
+* (Rollett K, Edwards-Sinsky mu) over the whole sweep; lna.s2p is left in
+* the run folder. An ac run from port 1 adds stage 1's gain to cd and the
+* input resistance of stage 2 at 3 GHz.
 .include ip/lna_top.sp
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
@@ -42,7 +39,7 @@ echo "vddsw_v = $&vsw"
 echo "margin_vb1_v = $&m1"
 echo "margin_vb2_v = $&m2"
 echo "margin_vb4_v = $&m4"
-* the output sink's headroom (review case 3): M4's VDS against its VDSAT
+* the output sink's headroom: M4's VDS against its VDSAT
 let m4vds = @n.x1.xout.xm4.nsg13_hv_nmos[vds]
 let m4sat = @n.x1.xout.xm4.nsg13_hv_nmos[vdss]
 let m4mar = m4vds - m4sat
@@ -94,7 +91,8 @@ let yin2 = (v(x1.cd) - v(x1.xs2.xcc2.1))/0.055/v(x1.cd)
 let rin2 = 1/real(yin2)
 * Cd: the cmim, the wiring and stage 2's input, w Cd = Im(Ycd), Ycd the
 * admittance from cd to gnd: Ld's current (the lumped coil of lna_top)
-* over v(cd). No vector inside a device of a drawn cell (R16).
+* over v(cd), since no vector inside a device of a drawn cell survives
+* extraction
 let ycd = i(l.x1.xld.l1)/v(x1.cd)
 let rneed = 10/imag(ycd)
 let a3 = av1[0]

@@ -1,9 +1,4 @@
-* lna_input: npn13G2 common-emitter input stage, matched through its Ccb.
-* Ports: rfin vb1 e1 c1 ld1 cd vddsw gnd
-*   rfin  RF input (DC-blocked here by Cin)   vb1  bias from lna_bias, through RB1
-*   e1    emitters, to Ls in lna_top          c1   collector
-*   ld1   Rd's far end, to Ld in lna_top      cd   Cd node, the next stage's input
-*   vddsw switched rail
+* lna_input: npn13G2 common-emitter input stage, matched through its Ccb
 * Yin = jw Ccb (1 + Gm ZL) + jw Cpi + 1/RB1, with Gm = gm/(1 + jw gm Ls) and
 * ZL = RC1 || (Rd + jw Ld + 1/(jw Cd)). Gm ZL lags by 90 + phi degrees:
 * G ~ w (Ccb + Cpi) cot(phi) is the noiseless real part (Cd/(Gm Ccb) in
@@ -56,10 +51,10 @@ XRE1M em e1 gnd rsil w=2u l=0.5u
 XRE1N en e1 gnd rsil w=2u l=0.5u
 XRE1O eo e1 gnd rsil w=2u l=0.5u
 XRE1P ep e1 gnd rsil w=2u l=0.5u
-* RC1 98 ohm resistive feed (never a choke, R4): 0.5 V at 5 mA keeps
+* RC1 98 ohm resistive feed, never a choke: 0.5 V at 5 mA keeps
 * VCE1 >= 0.7 V at 1.35 V; 210 ohm saturated Q1 (design note 2)
 XRC1  vddsw c1 gnd rsil w=2u l=27u
-* Rd 2 ohm: damps the Ld-Cd branch, so Re[Zin] > 0 up to 20 GHz (R5);
+* Rd 2 ohm: damps the Ld-Cd branch, so Re[Zin] > 0 up to 20 GHz;
 * 10 ohm made ZL lead and the input capacitive (design note 1)
 XRD   c1 ld1 gnd rsil w=10u l=1.5u
 * Cd: 300 fF of cmim; stage 2's input through Cc2 adds ~0.25 pF, the

@@ -1,10 +1,7 @@
-* lna_output: emitter follower into 50 ohm.
-* Ports: out2 rfout vb4 vddsw gnd
-*   out2  stage 2's output   rfout  RF output (DC-blocked by Cout)
-*   vb4   gate bias of the hv NMOS sink, from lna_bias
+* lna_output: emitter follower into 50 ohm
 * Q3's base is fed from vddsw through RB3 and its collector sits on vddsw,
 * so VCE3 = VBE3 + IB3 RB3 in every state, and M4 keeps ~0.3 V at 1.35 V,
-* -40 C (review case 3: no vb3, no RC3).
+* -40 C (no vb3 and no RC3).
 .subckt lna_output out2 rfout vb4 vddsw gnd
 * Cc3 1 pF: 29 ohm at 5.5 GHz against Q3's high input impedance
 XCC3 out2 b3 cap_cmim w=26u l=26u

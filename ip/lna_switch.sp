@@ -1,6 +1,6 @@
-* lna_switch: the switched rail vddsw for every collector.
-* Ports: vdd vddsw sw_n gnd
-*   sw_n  header gate from lna_bias: vdd = off, gnd = on
+* lna_switch: the switched rail vddsw for every collector
+* sw_n from lna_bias gates the header: at vdd the rail is off and pulled
+* down, at gnd it follows vdd.
 .subckt lna_switch vdd vddsw sw_n gnd
 * header: hv PMOS, 8 mm; <= 50 mV drop at 17 mA with VSG = 1.35 V;
 * its ~25 pF of gate, slewed by lna_bias, sets the rail's soft start

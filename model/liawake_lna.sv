@@ -1,13 +1,12 @@
 // liawake_lna: real-number model of the liawake-lna macro (3 to 8 GHz LNA
-// on IHP SG13G2). Two layers, as the architecture's "Model, logic and
-// datasheet" section plans them:
-//   1. liawake_zin: the specification's analytic input functions, every
-//      argument required. The Zin tests (tests/model/) run on these.
-//   2. liawake_lna: the band gain from the full small-signal equations in
-//      complex form, and the wake envelope, on physical parameters taken
-//      from the corner simulations (model/params_*.svh, generated).
+// on IHP SG13G2)
+// liawake_zin holds the analytic input functions of the technique, every
+// argument required. liawake_lna solves the macro's small-signal circuit in
+// complex form for the band gain and input impedance, and adds the wake
+// envelope, on physical parameters from the corner simulations
+// (model/params_*.svh, generated).
 
-// ---- 1. the specification's analytic functions -------------------------
+// analytic input functions
 // The input HBT Q1, common emitter with Ls, drives a series Rd-Ld-Cd load;
 // through its Ccb the load synthesises the input's real part.
 package liawake_zin;
@@ -39,7 +38,7 @@ package liawake_zin;
 
 endpackage
 
-// ---- 2. the macro: band gain, input impedance and wake envelope --------
+// the macro: band gain, input impedance and wake envelope
 //
 // Ports: a receiver designer's view of lna_top, in complex envelopes at a
 // carrier fc, with 50 ohm source and load (the reference impedance Z0):
@@ -88,7 +87,7 @@ endpackage
 `define LIAWAKE_UNSET (-1.0e300)
 
 module liawake_lna #(
-  // ---- lna_input and Q1's emitter (Q1: its 16 instances in parallel) ----
+  // lna_input and Q1's emitter (Q1: its 16 instances in parallel)
   parameter real CIN         = `LIAWAKE_UNSET, // F    DC block, rfin to b1 (cmim)
   parameter real RB1         = `LIAWAKE_UNSET, // ohm  base feed from vb1 (rppd)
   parameter real RB1_CEND    = `LIAWAKE_UNSET, // F    RB1's capacitance on b1
@@ -149,7 +148,7 @@ module liawake_lna #(
   parameter real CW_EX1_E1   = `LIAWAKE_UNSET, // F    across the ballasts
   parameter real CW_EX1_CD   = `LIAWAKE_UNSET, // F
   parameter real CW_E1_CD    = `LIAWAKE_UNSET, // F
-  // ---- lna_stage2 (Q2: 4 instances of Nx = 4) and its coils ----
+  // lna_stage2 (Q2: 4 instances of Nx = 4) and its coils
   parameter real CC2         = `LIAWAKE_UNSET, // F    cd to b2 (cmim)
   parameter real RB2         = `LIAWAKE_UNSET, // ohm  base feed from vb2 (rppd)
   parameter real RB2_CEND    = `LIAWAKE_UNSET, // F    its capacitance on b2
@@ -189,7 +188,7 @@ module liawake_lna #(
   parameter real RS2         = `LIAWAKE_UNSET, // ohm  stage 2's feed, vs2 to vddsw (rsil)
   parameter real CS2         = `LIAWAKE_UNSET, // F    vs2 to gnd (cmim)
   parameter real CW_OUT2     = `LIAWAKE_UNSET, // F    out2's wire load (schematic)
-  // ---- lna_output (Q3: 3 instances of Nx = 6; M4 the sink) ----
+  // lna_output (Q3: 3 instances of Nx = 6; M4 the sink)
   parameter real CC3         = `LIAWAKE_UNSET, // F    out2 to b3 (cmim)
   parameter real RB3         = `LIAWAKE_UNSET, // ohm  base feed from vddsw (rppd)
   parameter real RB3_CEND    = `LIAWAKE_UNSET, // F    its capacitance on b3
@@ -271,7 +270,7 @@ module liawake_lna #(
   parameter real SWN_G      = `LIAWAKE_UNSET, // S    sw_n's other loads: XPSW, XMPU (off)
   parameter real SWN_C      = `LIAWAKE_UNSET, // F    their drains, XSNS's and XMPD's gate
   parameter real CW_SWN     = `LIAWAKE_UNSET, // F    sw_n's wiring (extracted lna_bias)
-  // ---- the wake envelope (fitted to the wake bench's wake.dat) ----
+  // the wake envelope (fitted to the wake bench's wake.dat)
   parameter real WAKE_DELAY_NS  = `LIAWAKE_UNSET, // ns from en rising to the gain's rise
   parameter real WAKE_TAU_NS    = `LIAWAKE_UNSET, // ns time constant of the rise
   parameter real SLEEP_DELAY_NS = `LIAWAKE_UNSET, // ns from en falling to the gain's fall
@@ -288,7 +287,7 @@ module liawake_lna #(
   localparam real PI = 3.14159265358979;
   localparam real Z0 = 50.0;           // ohm, both ports' reference
 
-  // ---- every parameter is set, or the model ends here ----
+  // every parameter is set, or the model ends here
   bit params_ok = 1'b0;
   initial begin
     if (CIN == `LIAWAKE_UNSET) $fatal(1, "liawake_lna: parameter CIN is not set");
@@ -474,7 +473,7 @@ module liawake_lna #(
     params_ok = 1'b1;
   end
 
-  // ---- the nodes (0 is gnd, and the AC grounds vdd, vb1, vb2) ----
+  // the nodes (0 is gnd, and the AC grounds vdd, vb1, vb2)
   localparam int N_RFIN  = 1;   // rfin, the input pin
   localparam int N_B1    = 2;   // Q1's base
   localparam int N_C1    = 3;   // Q1's collector (and ld1, 1 ohm of Rd away)
@@ -508,7 +507,7 @@ module liawake_lna #(
   real v_re [0:NN];
   real v_im [0:NN];
 
-  // ---- (re, im) arithmetic ----
+  // (re, im) arithmetic
   function automatic real cmul_re(input real ar, ai, br, bi); return ar * br - ai * bi; endfunction
   function automatic real cmul_im(input real ar, ai, br, bi); return ar * bi + ai * br; endfunction
   function automatic real cdiv_re(input real ar, ai, br, bi); return (ar * br + ai * bi) / (br * br + bi * bi); endfunction
@@ -516,7 +515,7 @@ module liawake_lna #(
   function automatic real cabs(input real ar, ai); return $sqrt(ar * ar + ai * ai); endfunction
   function automatic real db20(input real x); return 20.0 * $log10(x); endfunction
 
-  // ---- stamps ----
+  // stamps
   // add g + jb to Y[r][c] (row r: the current leaving node r)
   function automatic void y_put(input int r, input int c, input real g, input real b);
     if (r != 0 && c != 0) begin
@@ -608,7 +607,7 @@ module liawake_lna #(
     y_add(bi, 0, 1.0 / rwell, 0.0);
   endfunction
 
-  // ---- the circuit at f, solved for 1 A into rfin ----
+  // the circuit at f, solved for 1 A into rfin
   function automatic void nodal(input real f);
     real w;
     real a [0:NR-1][0:NR];          // [G -B; B G] [Re v; Im v] = [Re i; Im i]
@@ -738,7 +737,7 @@ module liawake_lna #(
     end
   endfunction
 
-  // ---- what a bench or a system model reads (f in Hz) ----
+  // what a bench or a system model reads (f in Hz)
   // S21 = 2 Zin / (Zin + Z0) * v(rfout) / v(rfin), as (re, im) and in dB
   function automatic real s21_re(input real f);
     real zr, zi, ar, ai, sr, si;
@@ -815,7 +814,7 @@ module liawake_lna #(
     return WAKE_DELAY_NS + WAKE_TAU_NS * $ln(1.0 / (1.0 - 10.0 ** (-1.0 / 20.0)));
   endfunction
 
-  // ---- the ports ----
+  // the ports
   // S21 at the carrier, whenever fc changes (nothing passes at fc <= 0)
   real s21r = 0.0, s21i = 0.0;
   always @(fc or params_ok)
