@@ -15,7 +15,8 @@
 #   make zin-tests                     the model's Zin tests (tests/model/zin_tests.py): the specification's four cases
 #   make model-params                  the SystemVerilog model's parameters at tt, slow and fast, each at its own point:
 #                                      runs modelparams, sparams and wake there, model/params.py writes model/params_*.svh
-#   make model CORNER=slow             the model bench: the model against the transistors (S21 at 5.5 GHz, row model_s21)
+#   make model CORNER=slow             the model bench: its own parameters made at CORNER, the model with them and with
+#                                      the committed ones against the transistors (S21 at 5.5 GHz)
 #   make check                         draws, then the Zin tests, the whole sign-off (core, then the macro), then signoff/pending
 #
 # CORNER is one of the corners of signoff/liawake.limits.toml (default tt);
@@ -85,8 +86,10 @@ model-params: model-tools extracted
 	  --params $(MODEL_RUNS)/$(c).modelparams --wake $(MODEL_RUNS)/$(c).wake --sparams $(MODEL_RUNS)/$(c).sparams \
 	  --out model/params_$(c).svh &&) true
 
-# the model bench at CORNER: S21 of the transistors and of the model, and
-# their difference at 5.5 GHz (s21_err_db, the locked row model_s21)
+# the model bench at CORNER: the model's parameters made there, S21 of the
+# transistors and of the model, and their difference at 5.5 GHz (s21_err_db,
+# the locked row model_s21); the same for the committed parameters
+# (shipped_s21_err_db, row model_shipped)
 model: corner-known model-tools extracted
 	$(call SIM,model)
 

@@ -1,14 +1,8 @@
-// model_tb: the model bench's test bench (benches/model.sh compiles it with
-// model/liawake_lna.sv and one corner's parameters as params.svh).
-// Prints "name = value" lines:
-//   model_s21_3_db model_s21_5p5_db model_s21_8_db   S21 from the nodal analysis
-//   model_av1_*_db model_rezin_*_ohm                 Av1 and Re[Zin] there
-//   model_wake_ns      the fitted envelope's 1 dB point after en rises
-// and, through the ports (a 5.5 GHz carrier, en rising at 100 ns and falling
-// at 600 ns), what a receiver model would see:
-//   model_port_s21_5p5_db   |rfout / rfin| 400 ns after en rose
-//   model_port_wake_ns      en's edge to the last output outside +-1 dB of that
-//   model_port_sleep_ns     en's fall to the output 20 dB below that
+// model_tb: testbench of the model bench (benches/model.sh)
+// It is compiled with model/liawake_lna.sv and one parameter file as
+// params.svh. The model's nodal analysis is read at 3, 5.5 and 8 GHz, and
+// its ports carry a 5.5 GHz envelope while en rises at 100 ns and falls at
+// 600 ns, as a receiver model would see them.
 `timescale 1ns / 1ps
 module model_tb;
   logic en = 1'b0;

@@ -1,34 +1,10 @@
-* modelparams: the small-signal quantities of lna_top's devices at its
-* operating point, for the SystemVerilog model's parameters (model/params.py
-* reads them; `make model-params` runs this bench at tt, slow and fast).
-* Prints "name = value" lines, every one a device quantity at the corner and
-* its temperature, never a gain:
-*   q1_* q2_* q3_*   each stage's HBTs lumped (16, 4 and 3 instances in
-*                    parallel, benches/hbts.inc): VBIC op vectors summed
-*                    (gm go gpi gmu cbe cbex cbc cbcx cbep cbcp), rbi from
-*                    the summed gx, and the model card's rbx re rcx rci rbp
-*                    rs at the device's own temperature (ambient plus its
-*                    self-heating rise, the thermal node t), in parallel;
-*                    cbeo cbco and the kit's substrate Rsub, Csub
-*   <res>_r <res>_cend   each rsil/rppd: its resistance (the r3_cmc op
-*                    vector r_dc: an ac run of two rsil and one rppd alone,
-*                    biased, gave 1/Re(Y) equal to r_dc to 5 digits, where
-*                    r_ac, without the end resistances, read 3 to 15 % off;
-*                    design note 24) and the capacitance it puts on each
-*                    end (the kit's ca times a1 plus cp times p1)
-*   <cap>_c          each cmim (and the schematics' wire loads cw_*)
-*   <coil>_l <coil>_r, rstrap_r   the lumped coils and the emitter strap
-*   m4_* hdr_*       the output sink's and the rail header's PSP op
-*                    vectors: gm gmb gds, the intrinsic capacitances (BSIM
-*                    signs: cij = -dQi/dVj), overlaps, junctions, and their
-*                    gate and bulk resistors
-*   vb4_g vb4_c      what else loads M4's gate: M4R (a diode) and XMP4
-*   cr_c vddsw_c swn_g swn_c   the rail's decap and what else loads vddsw
-*                    and the header's gate sw_n
-* Run it with --schematic: the devices keep the schematic's names (an
-* extraction renumbers lna_input's resistors and cmims); the drawn cells'
-* extraction is capacitance only, which moves no DC current, and
-* model/params.py adds the extracted wiring from build/extracted.
+* modelparams: small-signal quantities of lna_top's devices at the operating point
+* Every figure is a device quantity at the corner and its temperature, never
+* a gain, and model/params.py makes the model's parameters of them. The
+* devices are read by their schematic names, so the blocks are the
+* schematic ones (signoff sim --schematic in make model-params, ip/*.sp in
+* the model bench). The drawn cells' extraction is capacitance only and
+* moves no DC current, and model/params.py adds its wiring.
 .include ip/lna_top.sp
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
@@ -42,7 +18,9 @@ x1 vdd 0 rfin rfout en iref lna_top
 op
 .include hbts.inc
 *
-* ---- the HBTs, lumped by stage ----------------------------------------
+* the HBTs, lumped by stage
+* each stage's instances in parallel (benches/hbts.inc), rbi from the
+* summed gx
 foreach g 1 2 3
   if $g = 1
     set lst = ( $hbt_q1 )
@@ -145,7 +123,10 @@ foreach g 1 2 3
   echo "q{$g}_csub = $&csub"
 end
 *
-* ---- rsil and rppd: resistance and the capacitance on each end ---------
+* rsil and rppd
+* r_dc, not r_ac: r_ac leaves out the end resistances and read 3 to 15 %
+* low against an ac run of the resistor alone (design note 24); the end
+* capacitance is the kit's ca times a1 plus cp times p1
 * RE1 is Q1's 16 ballasts, lumped like Q1: in parallel, end caps summed
 set rnames = ( rb1 rc1 rd rb2 re2 rf rl2 rs2 rb3 ro )
 set rinst = ( x1.xin.xrb1 x1.xin.xrc1 x1.xin.xrd x1.xs2.xrb2 x1.xs2.xre2 x1.xs2.xrf x1.xs2.xrl2 x1.xrs2 x1.xout.xrb3 x1.xout.xro )
@@ -171,7 +152,7 @@ let r = 1/gre1
 echo "re1_r = $&r"
 echo "re1_cend = $&ce"
 *
-* ---- cmims and the schematics' wire loads ------------------------------
+* cmims and wire loads
 set cnames = ( cin cfb cd cc2 cf cs2 cc3 cout )
 set cinst = ( x1.xin.xcin x1.xin.xcfb x1.xin.xcd x1.xs2.xcc2 x1.xs2.xcf x1.xcs2 x1.xout.xcc3 x1.xout.xcout )
 let k = 0
@@ -186,7 +167,7 @@ echo "cw_o2_c = $&@c.x1.xs2.cw_o2[capacitance]"
 echo "cw_b3_c = $&@c.x1.xout.cw_b3[capacitance]"
 echo "cw_e3_c = $&@c.x1.xout.cw_e3[capacitance]"
 *
-* ---- the coils (L and its series R) and the emitter strap --------------
+* coils and the emitter strap
 foreach c ls ld le2 lp
   set i = x1.x{$c}
   let l = @l.{$i}.l1[inductance]
@@ -196,7 +177,7 @@ foreach c ls ld le2 lp
 end
 echo "rstrap_r = $&@r.x1.rstrap[resistance]"
 *
-* ---- two PSP devices in the signal path -------------------------------
+* PSP devices in the signal path
 * m4: the output sink, drain on e3, gate on vb4; hdr: the rail's header,
 * drain on vddsw, gate on sw_n (it carries every collector's signal current
 * to vdd, so vddsw is not an AC ground: ~1 ohm at 5.5 GHz with the decap).

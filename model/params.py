@@ -1,36 +1,20 @@
 #!/usr/bin/env python3
-"""Writes model/params_<corner>.svh, the SystemVerilog model's parameters at
-one corner, from that corner's runs (`make model-params` runs them all):
-
-  --params RUN   a run folder of the modelparams bench (--schematic): the
-                 devices' small-signal quantities at the operating point
-  --wake RUN     a run folder of the wake bench: wake.dat (gain and supply
-                 current every 0.2 ns), run.log (wake_gain_db, the final
-                 gain) and run.sp (en's edges)
-  --sparams RUN  a run folder of the sparams bench: its printed av1_*_db and
-                 rezin_8_ohm, set beside the model's own (a check, never a
-                 parameter; printed and written into the file's head)
-  build/extracted/lna_input.spice, lna_bias.merged.spice: the drawn cells'
-                 wiring capacitance (Magic, capacitance only)
+"""model/params.py: the SystemVerilog model's parameters at one corner.
 
 Every parameter is a device quantity, a resistor, capacitor or coil at the
-corner, or extracted wiring; no gain becomes a parameter and nothing is
-fitted to S21 (the sparams bench's figures are only printed beside the
-model's). Only the wake envelope (a delay and a time constant for each
-edge) is fitted, to the wake bench's gain against time.
+corner, or the drawn cells' extracted wiring. No gain becomes a parameter
+and nothing is fitted to S21. The devices come from the modelparams deck on
+the schematic blocks, whose device names it reads (an extraction renames
+them), and the wiring from the extraction of lna_input and lna_bias. Only
+the wake envelope is fitted, a delay and a time constant for each edge, to
+the wake bench's gain against time.
 
-The model against the sparams bench, each corner at its own point (model
-minus bench; `make model-params` in the working tree on 37474e0, before the
-model's first commit, runs in build/model/; the script writes the same
-lines into each file's head from the runs it names):
-          av1_3_db  av1_5p5_db  av1_8_db  rezin_8_ohm  (s21_5p5_db)
-  tt      +0.005    -0.008      -0.011    -0.048       (+0.001)
-  slow    +0.004    -0.002      +0.004    -0.022       (+0.019)
-  fast    +0.008    -0.003      -0.022    +0.070       (-0.002)
-Re[Zin] at 5.5 GHz, which the sparams bench does not print: 57.23, 53.47
-and 59.99 ohm (a scratch ac run of lna_top at tt gave 57.17 ohm). The first
-cut, with vddsw an AC ground and the resistors' r_ac, was +0.36 dB in Av1
-and +0.92 dB in S21 at tt (design notes 23 and 24).
+`make model-params` writes the committed model/params_<corner>.svh with it.
+The model bench (benches/model.sh) writes its own at the corner it runs,
+from its own runs, and takes the wake envelope from the committed file,
+because a command bench cannot share the wake bench's run. The model's Av1,
+Re[Zin] and S21 are set beside a transistor run's in the file's head, as a
+check and never as a parameter.
 """
 import argparse
 import datetime
@@ -41,7 +25,7 @@ import sys
 
 import numpy as np
 
-MODEL = "model/liawake_lna.sv"
+MODEL = os.path.join(os.path.dirname(os.path.abspath(__file__)), "liawake_lna.sv")
 INPUT_NETLIST = "build/extracted/lna_input.spice"
 BIAS_NETLIST = "build/extracted/lna_bias.merged.spice"
 
@@ -50,6 +34,9 @@ INPUT_NETS = {"rfin": "RFIN", "b1": "B1", "c1": "C1", "ld1": "C1", "e1": "E1", "
               **{f"e{c}": "EX1" for c in "abcdefghijklmnop"},
               "vb1": None, "vddsw": None, "gnd": None, "0": None}
 WIRED = ["RFIN", "B1", "C1", "EX1", "E1", "CD"]
+WAKE = ["WAKE_DELAY_NS", "WAKE_TAU_NS", "SLEEP_DELAY_NS", "SLEEP_TAU_NS"]
+# the check: a transistor run's figures beside the model's
+CHECKED = ["av1_3_db", "av1_5p5_db", "av1_8_db", "rezin_8_ohm", "s21_5p5_db"]
 
 # model parameter <- modelparams bench figure
 FROM_BENCH = {
@@ -95,16 +82,33 @@ def figures(path):
     return found
 
 
-def one_run(folder):
-    """The single point folder under a `signoff sim --out` folder's spec/BENCH/."""
-    runs = [os.path.join(r, "run.log") for r, _, files in os.walk(folder) if "run.log" in files]
-    if len(runs) != 1:
-        fail(f"{folder} holds {len(runs)} runs (run.log), not one")
-    with open(runs[0], errors="replace") as f:
+def run_log(path):
+    """An ngspice log: PATH itself, or the one run.log under a `signoff sim
+    --out` folder. A log that reports an error ends the script."""
+    if os.path.isfile(path):
+        log = path
+    elif os.path.isdir(path):
+        runs = [os.path.join(r, "run.log") for r, _, files in os.walk(path) if "run.log" in files]
+        if len(runs) != 1:
+            fail(f"{path} holds {len(runs)} runs (run.log), not one")
+        log = runs[0]
+    else:
+        fail(f"no {path}")
+    with open(log, errors="replace") as f:
         for line in f:
             if re.match(r"^\s*(Error|ERROR|error:)|.*(simulation\(s\) aborted|Timestep too small)", line):
-                fail(f"{runs[0]}: the run failed: {line.strip()}")
-    return os.path.dirname(runs[0])
+                fail(f"{log}: the run failed: {line.strip()}")
+    return log
+
+
+def subckt(path, name):
+    """The text of subcircuit NAME in a netlist, .subckt to .ends."""
+    if not os.path.isfile(path):
+        fail(f"no {path}: run make extracted")
+    m = re.search(rf"(?ims)^\.subckt\s+{name}\s.*?^\.ends\b", open(path).read())
+    if not m:
+        fail(f"{path} has no subcircuit {name}")
+    return m.group(0)
 
 
 def model_parameters():
@@ -125,9 +129,7 @@ def input_wiring(path):
     """lna_input's extracted capacitances between the model's lumped nets and
     to gnd, the floating nets (Magic's Rfloat) reduced exactly (a capacitive
     node with no other element: Kron reduction of the capacitance matrix)."""
-    if not os.path.isfile(path):
-        fail(f"no {path}: run make extracted")
-    text = open(path).read()
+    text = subckt(path, "lna_input")
     floating = set(n.lower() for n in re.findall(r"(?im)^rfloat\S*\s+(\S+)\s+0\s", text))
     caps = []
     for a, b, c in re.findall(r"(?im)^c\S*\s+(\S+)\s+(\S+)\s+(\S+)\s*$", text):
@@ -168,10 +170,8 @@ def input_wiring(path):
 def net_wiring(path, net):
     """Everything on one net in lna_bias's extraction, the other nets taken
     as AC ground (supplies, decoupled bias nodes, the PMOS gate line)."""
-    if not os.path.isfile(path):
-        fail(f"no {path}: run make extracted")
     total = 0.0
-    for a, b, c in re.findall(r"(?im)^c\S*\s+(\S+)\s+(\S+)\s+(\S+)\s*$", open(path).read()):
+    for a, b, c in re.findall(r"(?im)^c\S*\s+(\S+)\s+(\S+)\s+(\S+)\s*$", subckt(path, "lna_bias")):
         if (a.lower() == net) != (b.lower() == net):
             total += float(c)
     if total <= 0.0:
@@ -261,6 +261,20 @@ def fit_wake(folder):
             "SLEEP_DELAY_NS": round(float(ds), 3), "SLEEP_TAU_NS": round(float(ts), 4)}, fin, wake
 
 
+def wake_from(svh):
+    """The wake envelope's constants as a parameter file holds them."""
+    if not os.path.isfile(svh):
+        fail(f"no {svh}: make model-params writes it")
+    found = dict(re.findall(r"(?m)^\.(\w+)\(([^()]+)\),?\s*$", open(svh).read()))
+    out = {}
+    for name in WAKE:
+        try:
+            out[name] = float(found[name])
+        except (KeyError, ValueError):
+            fail(f"{svh} has no number for {name}")
+    return out
+
+
 def tree_state():
     """The commit the inputs are at, or 'uncommitted tree' where they differ."""
     try:
@@ -303,60 +317,91 @@ def main():
     ap.add_argument("--corner", required=True)
     ap.add_argument("--vdd", required=True)
     ap.add_argument("--temp", required=True)
-    ap.add_argument("--params", required=True, help="signoff sim --out folder of modelparams")
-    ap.add_argument("--wake", required=True, help="signoff sim --out folder of wake")
-    ap.add_argument("--sparams", required=True, help="signoff sim --out folder of sparams")
+    ap.add_argument("--params", required=True, help="the modelparams deck's log, or a signoff sim --out folder of it")
+    source = ap.add_mutually_exclusive_group(required=True)
+    source.add_argument("--wake", help="signoff sim --out folder of the wake bench, to fit the envelope to")
+    source.add_argument("--wake-from", help="a committed parameter file to copy the envelope from (the model bench)")
+    ap.add_argument("--sparams", required=True,
+                    help="a transistor run's log, or a signoff sim --out folder of sparams, for the check")
+    ap.add_argument("--input-netlist", default=INPUT_NETLIST, help="a netlist holding lna_input as extracted")
+    ap.add_argument("--bias-netlist", default=BIAS_NETLIST, help="a netlist holding lna_bias as extracted")
+    ap.add_argument("--work", help="folder of the check's model run (default build/model/CORNER.check)")
     ap.add_argument("--out", required=True)
     args = ap.parse_args()
+    in_bench = args.wake_from is not None
+    where = f"--corner {args.corner} --at vdd={args.vdd} --at temp={args.temp} --samples 0"
 
     names = model_parameters()
-    prun, wrun, srun = one_run(args.params), one_run(args.wake), one_run(args.sparams)
-    bench = figures(os.path.join(prun, "run.log"))
+    plog, slog = run_log(args.params), run_log(args.sparams)
+    bench = figures(plog)
     values = {}
     for name, fig in FROM_BENCH.items():
         if fig not in bench:
-            fail(f"{prun}/run.log printed no {fig} (for {name})")
+            fail(f"{plog} printed no {fig} (for {name})")
         values[name] = bench[fig]
-    values.update(input_wiring(INPUT_NETLIST))
-    values["CW_VB4"] = net_wiring(BIAS_NETLIST, "vb4")
-    values["CW_SWN"] = net_wiring(BIAS_NETLIST, "sw_n")
-    wake, final_db, bench_wake = fit_wake(wrun)
-    values.update(wake)
+    values.update(input_wiring(args.input_netlist))
+    values["CW_VB4"] = net_wiring(args.bias_netlist, "vb4")
+    values["CW_SWN"] = net_wiring(args.bias_netlist, "sw_n")
+    if in_bench:
+        values.update(wake_from(args.wake_from))
+    else:
+        wrun = os.path.dirname(run_log(args.wake))
+        wake, final_db, bench_wake = fit_wake(wrun)
+        values.update(wake)
     if set(values) != set(names):
         fail(f"the model's parameters and this script's differ: model only "
              f"{sorted(set(names) - set(values))}, script only {sorted(set(values) - set(names))}")
 
-    head = [
-        f"// model/params_{args.corner}.svh: GENERATED by `make model-params` (model/params.py); do not edit.",
-        f"// Corner {args.corner} at its own point, vdd {args.vdd} V, temp {args.temp} C; "
-        f"{tree_state()}; {datetime.date.today().isoformat()}.",
-        f"// Devices: signoff sim signoff/liawake.toml modelparams --schematic --corner {args.corner} "
-        f"--at vdd={args.vdd} --at temp={args.temp} --samples 0 ({prun}/run.log).",
-        f"// Wiring: {INPUT_NETLIST} and {BIAS_NETLIST} (make extracted).",
-        f"// Wake envelope: fitted to wake.dat of signoff sim signoff/liawake.toml wake --corner {args.corner} "
-        f"--at vdd={args.vdd} --at temp={args.temp} --samples 0 ({wrun}); final gain {final_db:.4f} dB.",
-    ]
+    if in_bench:
+        head = [
+            f"// {os.path.basename(args.out)}: GENERATED by the model bench (benches/model.sh, model/params.py) "
+            f"from its own runs; do not edit.",
+            f"// Corner {args.corner}, vdd {args.vdd} V, temp {args.temp} C; "
+            f"{tree_state()}; {datetime.date.today().isoformat()}.",
+            f"// Devices: benches/modelparams.sp on the schematic blocks (ip/*.sp) at this corner ({plog}).",
+            f"// Wiring: lna_input and lna_bias as extracted in "
+            f"{' and '.join(dict.fromkeys([args.input_netlist, args.bias_netlist]))}.",
+            # the wake bench's run is not this bench's to read
+            f"// Wake envelope: {', '.join(WAKE)} copied from {args.wake_from}, the committed file; "
+            f"a command bench cannot share the wake bench's run, and S21 does not use them.",
+        ]
+    else:
+        head = [
+            f"// model/params_{args.corner}.svh: GENERATED by `make model-params` (model/params.py); do not edit.",
+            f"// Corner {args.corner} at its own point, vdd {args.vdd} V, temp {args.temp} C; "
+            f"{tree_state()}; {datetime.date.today().isoformat()}.",
+            f"// Devices: signoff sim signoff/liawake.toml modelparams --schematic {where} ({plog}).",
+            f"// Wiring: {args.input_netlist} and {args.bias_netlist} (make extracted).",
+            f"// Wake envelope: fitted to wake.dat of signoff sim signoff/liawake.toml wake {where} "
+            f"({wrun}); final gain {final_db:.4f} dB.",
+        ]
     body = [f".{n}({values[n]:.8g})" for n in names]
     text = "\n".join(head) + "\n" + ",\n".join(body) + "\n"
     tmp = args.out + ".tmp"
     with open(tmp, "w") as f:
         f.write(text)
 
-    # the check: the model's Av1 and Re[Zin] beside the sparams bench's
-    got = model_figures(tmp, os.path.join("build", "model", args.corner + ".check"))
-    sp = figures(os.path.join(srun, "run.log"))
+    # the check
+    got = model_figures(tmp, args.work or os.path.join("build", "model", args.corner + ".check"))
+    sp = figures(slog)
     rows = []
-    for key in ("av1_3_db", "av1_5p5_db", "av1_8_db", "rezin_8_ohm", "s21_5p5_db"):
+    for key in CHECKED:
         if key not in sp:
-            fail(f"{srun}/run.log printed no {key}")
+            fail(f"{slog} printed no {key}")
         rows.append(f"{key} model {got[key]:.3f} bench {sp[key]:.3f} (model - bench {got[key] - sp[key]:+.3f})")
-    check = [f"// Check, not a parameter: the model against signoff sim signoff/liawake.toml sparams "
-             f"--corner {args.corner} --at vdd={args.vdd} --at temp={args.temp} --samples 0 ({srun}):",
+    if in_bench:
+        against = f"the transistors of this run ({slog})"
+        wake_line = (f"//   Wake time: model {got['wake_ns']:.3f} ns, the 1 dB point of the envelope "
+                     f"copied from {args.wake_from}.")
+    else:
+        against = f"signoff sim signoff/liawake.toml sparams {where} ({os.path.dirname(slog)})"
+        wake_line = (f"//   Wake time: model {got['wake_ns']:.3f} ns (the fitted envelope's 1 dB point), "
+                     f"the wake bench's wake_ns {bench_wake:.3f} ns (the fit pins the one to the other).")
+    check = [f"// Check, not a parameter: the model against {against}:",
              "//   " + "; ".join(rows[:3]) + ";",
              "//   " + rows[3] + "; Re[Zin] at 5.5 GHz (model) " + f"{got['rezin_5p5_ohm']:.3f} ohm; "
              + rows[4] + ".",
-             f"//   Wake time: model {got['wake_ns']:.3f} ns (the fitted envelope's 1 dB point), "
-             f"the wake bench's wake_ns {bench_wake:.3f} ns (the fit pins the one to the other)."]
+             wake_line]
     text = "\n".join(head + check) + "\n" + ",\n".join(body) + "\n"
     with open(args.out, "w") as f:
         f.write(text)

@@ -33,7 +33,7 @@ NAMED = {"t50a": "s", "t50b": "s", "ivdd": "A", "irefm": "A", "ic1avg": "A", "ic
          "ioff0": "A", "m_ic1on": "mA", "m_vswon": "V", "m_vsw300": "V", "m_sw": "V", "k_min": "1", "mu_min": "1",
          "im3_slope": "dB/dB", "im3_slope_low": "dB/dB", "im3_slope_high": "dB/dB", "points_ref": "count"}
 STATUS = {"pass": "met", "fail": "missed", "error": "no value (error)", "open": "missed, open (signoff/pending)"}
-MODEL = ["s21_err_db", "s21_err_3_db", "s21_err_8_db", "model_s21_5p5_db", "sim_s21_5p5_db", "model_wake_ns"]
+MODEL = ["s21_err_db", "s21_err_3_db", "s21_err_8_db", "model_s21_5p5_db", "sim_s21_5p5_db", "shipped_s21_err_db", "model_wake_ns"]
 TYP = "typ = tt at 1.5 V, 27 C"
 BOX = f"min over corners and box | where | {TYP} | max over corners and box | where"
 
@@ -337,11 +337,14 @@ class Sheet:
     def model(self):
         self.w("## The SystemVerilog model and its error", "",
                "model/liawake_lna.sv is a real-number model: its band gain comes from the circuit's small-signal equations, its wake "
-               "transient is a delay and a settling fitted to the wake bench. The model bench runs the model and the transistors at "
-               "each corner's own point; s21_err_db, |model - transistors| of S21 at 5.5 GHz, is the locked row model_s21 (<= 1 dB); "
-               "the other figures are printed, not gated. Beside them, the wake bench's wake_ns at the same point: the fit pins the "
-               "envelope's 1 dB point to it (model/params.py, design note 25), so the two wake times agree by construction and "
-               "show only that the committed parameters are this run's; the envelope's early part is the fit's own.", "")
+               "transient is a delay and a settling fitted to the wake bench. At each corner's own point the model bench makes the "
+               "model's parameters in its own run (the modelparams deck on the schematic blocks, the drawn cells' wiring from their "
+               "extraction) and runs the model and the transistors. s21_err_db, |model - transistors| of S21 at 5.5 GHz, is the "
+               "locked row model_s21 (<= 1 dB), and the model's own S21 there is held to the specification's 12 dB (row model_gain). "
+               "shipped_s21_err_db is the same error with the committed parameters (row model_shipped, <= 1 dB). The other figures "
+               "are printed, not gated. The wake envelope is the committed one in both. Beside them, the wake bench's wake_ns at the "
+               "same point: the committed fit pins the envelope's 1 dB point to it (model/params.py, design note 25), so the two "
+               "wake times agree while the committed parameters are this circuit's, and the envelope's early part is the fit's own.", "")
         runs, rows = self.run.figures.get("model", {}), []
         for corner in self.run.corners:
             p = self.run.own(corner)
