@@ -12,7 +12,8 @@
 #   make png                           the drawn cells' pictures in doc/ (committed)
 #   make datasheet [RUN=...]           doc/datasheet.md and its plots from one `signoff run` (default build/signoff/liawake);
 #                                      COMMIT=sha names the run's commit where the checkout's files differ from its inputs
-#   make zin-tests                     the model's Zin tests (tests/model/zin_tests.py): the specification's four cases
+#   make zin-tests                     the model's Zin tests (tests/model/zin_tests.py): the specification's four cases,
+#                                      typed into tests/cases/zin.toml; then that a missing or garbled case file fails
 #   make model-params                  the SystemVerilog model's parameters at tt, slow and fast, each at its own point:
 #                                      runs modelparams, sparams and wake there, model/params.py writes model/params_*.svh
 #   make model CORNER=slow             the model bench: its own parameters made at CORNER, the model with them and with
@@ -103,12 +104,15 @@ check: extracted
 	 echo "--- signoff/pending: what is not met or not built yet ---"; \
 	 cat signoff/pending || status=1; exit $$status
 
-# The model's Zin tests: the specification's four hand-worked cases on
-# model/liawake_lna.sv under Icarus; prints "zin tests: N passed, M failed"
+# The model's Zin tests: the specification's four hand-worked cases
+# (tests/cases/zin.toml) on model/liawake_lna.sv under Icarus; prints
+# "zin tests: N passed, M failed". Then the case file's own tests: a
+# missing or garbled case file must fail them.
 zin-tests:
 	@command -v iverilog >/dev/null 2>&1 && command -v vvp >/dev/null 2>&1 || \
 	  { echo "make: iverilog and vvp (Icarus Verilog) are not on PATH; the Zin tests need them" >&2; exit 2; }
 	python3 tests/model/zin_tests.py
+	python3 tests/model/case_file_tests.py
 
 # The drawn core: one KLayout script writes both cells' GDS (never committed)
 KLAYOUT_PATH_KIT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout

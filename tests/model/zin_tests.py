@@ -1,44 +1,135 @@
 #!/usr/bin/env python3
-"""The Zin tests of the SystemVerilog model: the specification's four
-hand-worked cases, run by `make zin-tests` (and so by `make check`).
+"""Zin tests of the SystemVerilog model.
 
-  re50               re_zin(Cd 32 fF, Gm 64 mS, Ccb 10 fF) = 50 ohm
-                     (32e-15 / (64e-3 * 10e-15) = 50)
-  miller             c_miller(Ccb 10 fF, Gm 64 mS, Rd 100 ohm) = 74 fF
-                     (10 fF * (1 + 6.4) = 74 fF)
-  crossings          the forms on round values: f_high(0.2 nH, 0.2 nH, 1 pF)
-                     = 1/(2 pi 2e-11 s) = 7.9577 GHz and f_low(0.1 nH, 0.1 pF,
-                     0.9 pF, 0.2 S, 50 ohm) = 1/(2 pi sqrt(1e-21) s)
-                     = 5.0329 GHz; then on the model with the tt parameters:
-                     Ld raised by half lowers the upper crossing, Ls raised by
-                     half lowers the lower one, and Ld raised leaves the lower
-                     one where it was (review R18: f_high is symmetric in Ls
-                     and Ld, so only f_low can show a swapped argument)
-  missing-parameter  the model with every parameter of model/params_tt.svh
-                     runs; with each one left out in turn it ends in its own
-                     $fatal naming that parameter ("liawake_lna: parameter
-                     NAME is not set"); any other end (a run, a compile error,
-                     another message) fails the case
-
-Each case prints PASS or FAIL with its figures; the last line is
-"zin tests: N passed, M failed", and the exit status is 1 if any failed.
-Work files go to build/zin-tests/ (never committed).
+The specification's hand-worked cases, whose numbers are typed into
+tests/cases/zin.toml, run on model/liawake_lna.sv under Icarus. The
+function cases compare the liawake_zin package with their answers. The
+crossings case also moves Ls and Ld in the model at a committed corner's
+parameters, and the missing-parameter case leaves each parameter out in
+turn and expects the model's own $fatal naming it. A case file that is
+missing or garbled ends the run with a message before any case runs, and
+the exit status is then non-zero.
 """
+import argparse
+import math
 import os
 import re
 import shutil
 import subprocess
 import sys
+import tomllib
 
 MODEL = "model/liawake_lna.sv"
-PARAMS = "model/params_tt.svh"
+CASES = "tests/cases/zin.toml"
 WORK = "build/zin-tests"
-# the model's names for Ls and Ld, and its analytic crossings (Hz)
+# the model's names for Ls and Ld, its analytic crossings, its message
 LS, LD = "LS", "LD"
 F_LOWER, F_UPPER = "f_lower_hz", "f_upper_hz"
 FATAL = "liawake_lna: parameter {} is not set"
+# liawake_zin's functions and their number of arguments
+FUNCTIONS = {"re_zin": 3, "c_miller": 3, "f_low": 5, "f_high": 3}
+# each case and the keys of its table
+FUNCTION_CASE = {"function", "args", "expect", "tolerance"}
+SHAPES = {
+    "re50": FUNCTION_CASE,
+    "miller": FUNCTION_CASE,
+    "crossings": {"forms", "tolerance", "params", "raise", "unmoved"},
+    "missing-parameter": {"params"},
+}
 
 
+class CaseError(Exception):
+    pass
+
+
+# reading the case file
+def number(value, where, above=None, below=None):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise CaseError(f"{where} is {value!r}, not a number")
+    if above is not None and not value > above:
+        raise CaseError(f"{where} is {value!r}, not above {above:g}")
+    if below is not None and not value < below:
+        raise CaseError(f"{where} is {value!r}, not below {below:g}")
+    return float(value)
+
+
+def keys(table, want, where):
+    if not isinstance(table, dict):
+        raise CaseError(f"{where} is not a table")
+    missing, extra = sorted(want - set(table)), sorted(set(table) - want)
+    if missing or extra:
+        raise CaseError(f"{where}: " + "; ".join(
+            ([f"no {', '.join(missing)}"] if missing else []) +
+            ([f"unknown {', '.join(extra)}"] if extra else [])))
+
+
+def call(table, where):
+    """(function, args, expect) of a table, checked against liawake_zin."""
+    name = table["function"]
+    if name not in FUNCTIONS:
+        raise CaseError(f"{where}: function {name!r} is not one of {', '.join(FUNCTIONS)}")
+    args = table["args"]
+    if not isinstance(args, list) or len(args) != FUNCTIONS[name]:
+        raise CaseError(f"{where}: {name} takes {FUNCTIONS[name]} arguments, args is {args!r}")
+    args = [number(a, f"{where}: argument {i + 1}") for i, a in enumerate(args)]
+    expect = number(table["expect"], f"{where}: expect")
+    if expect == 0.0:
+        raise CaseError(f"{where}: expect is 0, which no relative tolerance can judge")
+    return name, args, expect
+
+
+def params_file(value, where):
+    if not isinstance(value, str) or not os.path.isfile(value):
+        raise CaseError(f"{where}: params is {value!r}, not a file")
+    return value
+
+
+def read_cases(path):
+    """The cases of PATH, every number checked, or CaseError."""
+    if not os.path.isfile(path):
+        raise CaseError("no such file")
+    try:
+        with open(path, "rb") as f:
+            data = tomllib.load(f)
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as e:
+        raise CaseError(f"not readable as TOML: {e}")
+    missing, extra = sorted(set(SHAPES) - set(data)), sorted(set(data) - set(SHAPES))
+    if missing:
+        raise CaseError(f"no case {', '.join(missing)}")
+    if extra:
+        raise CaseError(f"unknown case {', '.join(extra)}")
+    cases = {}
+    for name, shape in SHAPES.items():
+        where = f"case {name}"
+        table = data[name]
+        keys(table, shape, where)
+        # a tolerance must catch a factor of 2 with room to spare
+        if "tolerance" in table:
+            tolerance = number(table["tolerance"], f"{where}: tolerance", above=0.0, below=0.1)
+        if shape is FUNCTION_CASE:
+            cases[name] = call(table, where) + (tolerance,)
+        elif name == "crossings":
+            forms = table["forms"]
+            if not isinstance(forms, list):
+                raise CaseError(f"{where}: forms is not a list")
+            calls = []
+            for i, form in enumerate(forms):
+                keys(form, {"function", "args", "expect"}, f"{where}: form {i + 1}")
+                calls.append(call(form, f"{where}: form {i + 1}"))
+            if sorted(c[0] for c in calls) != ["f_high", "f_low"]:
+                raise CaseError(f"{where}: forms must hold f_high and f_low once each")
+            cases[name] = {
+                "forms": calls, "tolerance": tolerance,
+                "params": params_file(table["params"], where),
+                "raise": number(table["raise"], f"{where}: raise", above=1.0),
+                "unmoved": number(table["unmoved"], f"{where}: unmoved", above=0.0, below=0.1),
+            }
+        else:
+            cases[name] = {"params": params_file(table["params"], where)}
+    return cases
+
+
+# running the model
 def read_params(path):
     """The ordered (name, value) list of a generated .svh: `.NAME(value),`."""
     pairs = []
@@ -57,13 +148,13 @@ def read_params(path):
 
 
 def run_sv(name, body):
-    """Compile MODEL with a test bench BODY under Icarus and run it.
+    """Compile MODEL with a testbench BODY under Icarus and run it.
     Returns (stage, exit status, output): stage is 'compile' or 'run'."""
     src = os.path.join(WORK, name + ".sv")
     vvp = os.path.join(WORK, name + ".vvp")
     with open(src, "w") as f:
         f.write(body)
-    # -s: the bench is the only root (the model alone would elaborate unset)
+    # the bench as the only root, because the model alone would elaborate unset
     c = subprocess.run(["iverilog", "-g2012", "-s", name, "-o", vvp, MODEL, src],
                        capture_output=True, text=True)
     if c.returncode != 0:
@@ -73,7 +164,6 @@ def run_sv(name, body):
 
 
 def figures(out):
-    """The `name = value` lines a bench printed."""
     return {m.group(1): float(m.group(2))
             for m in re.finditer(r"^(\w+) = (\S+)$", out, re.M)}
 
@@ -83,46 +173,46 @@ def instance(label, pairs, change=None):
     lines = []
     for n, v in pairs:
         if change and n == change[0]:
-            v = f"({v})*{change[1]}"
+            v = f"({v})*{change[1]!r}"
         lines.append(f"    .{n}({v})")
     return "  liawake_lna #(\n" + ",\n".join(lines) + f"\n  ) {label} ();\n"
 
 
-def close(a, b, rel=1e-9):
+def close(a, b, rel):
     return abs(a - b) <= rel * abs(b)
 
 
-def case_functions(name, calls, want):
-    """Package functions against hand-worked values (relative 1e-4)."""
+# the cases
+def case_functions(name, calls, tolerance):
+    """liawake_zin's functions against their hand-worked values."""
     body = "module t_%s;\n  import liawake_zin::*;\n  initial begin\n" % name
-    for key, call in calls.items():
-        body += f'    $display("{key} = %.12e", {call});\n'
+    for i, (function, args, _) in enumerate(calls):
+        body += f'    $display("r{i} = %.12e", {function}({", ".join(repr(a) for a in args)}));\n'
     body += "    $finish;\n  end\nendmodule\n"
     stage, rc, out = run_sv("t_" + name, body)
     if rc != 0:
         return False, f"{stage} failed: {out.strip()[:300]}"
     got = figures(out)
-    bad = [k for k in want if k not in got or not close(got[k], want[k], 1e-4)]
-    text = ", ".join(f"{k} {got.get(k, float('nan')):.6g} (hand {want[k]:.6g})"
-                     for k in want)
+    bad = [i for i, c in enumerate(calls) if f"r{i}" not in got or not close(got[f"r{i}"], c[2], tolerance)]
+    text = ", ".join(f"{c[0]} {got.get(f'r{i}', float('nan')):.6g} (hand {c[2]:.6g})"
+                     for i, c in enumerate(calls))
     return not bad, text
 
 
-def case_crossings(pairs):
-    ok, text = case_functions("forms", {
-        "fh_round": "f_high(0.2e-9, 0.2e-9, 1e-12)",
-        "fl_round": "f_low(0.1e-9, 0.1e-12, 0.9e-12, 0.2, 50.0)"},
-        {"fh_round": 7.957747e9, "fl_round": 5.032921e9})
+def case_crossings(case):
+    ok, text = case_functions("forms", case["forms"], case["tolerance"])
     if not ok:
         return False, "the forms: " + text
+    pairs = read_params(case["params"])
     names = [n for n, _ in pairs]
     for n in (LS, LD):
         if n not in names:
-            return False, f"{PARAMS} has no parameter {n}"
+            return False, f"{case['params']} has no parameter {n}"
+    factor = case["raise"]
     body = "module t_crossings;\n"
     body += instance("base", pairs)
-    body += instance("ld_up", pairs, (LD, 1.5))
-    body += instance("ls_up", pairs, (LS, 1.5))
+    body += instance("ld_up", pairs, (LD, factor))
+    body += instance("ls_up", pairs, (LS, factor))
     body += "  initial begin\n"
     for inst in ("base", "ld_up", "ls_up"):
         for fn in (F_LOWER, F_UPPER):
@@ -140,16 +230,17 @@ def case_crossings(pairs):
         return False, f"the model printed no {e}"
     checks = [("Ld up lowers f_H", fh_ld < fh0),
               ("Ls up lowers f_L", fl_ls < fl0),
-              ("Ld up leaves f_L", close(fl_ld, fl0))]
-    text = (f"f_L {fl0/1e9:.4f} GHz (Ls x1.5: {fl_ls/1e9:.4f}, Ld x1.5: "
-            f"{fl_ld/1e9:.4f}), f_H {fh0/1e9:.4f} GHz (Ld x1.5: {fh_ld/1e9:.4f})")
+              ("Ld up leaves f_L", close(fl_ld, fl0, case["unmoved"]))]
+    text = (f"f_L {fl0/1e9:.4f} GHz (Ls x{factor:g}: {fl_ls/1e9:.4f}, Ld x{factor:g}: "
+            f"{fl_ld/1e9:.4f}), f_H {fh0/1e9:.4f} GHz (Ld x{factor:g}: {fh_ld/1e9:.4f})")
     failed = [c for c, good in checks if not good]
     if failed:
         text += "; not so: " + ", ".join(failed)
     return not failed, text
 
 
-def case_missing(pairs):
+def case_missing(case):
+    pairs = read_params(case["params"])
     body = "module t_all;\n" + instance("dut", pairs)
     body += '  initial begin\n    #1 $display("ran = 1");\n    $finish;\n  end\nendmodule\n'
     stage, rc, out = run_sv("t_all", body)
@@ -171,22 +262,32 @@ def case_missing(pairs):
 
 
 def main():
+    ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
+    ap.add_argument("--cases", default=CASES, help=f"the case file (default {CASES})")
+    ap.add_argument("--read-only", action="store_true", help="read and check the case file, run no case")
+    args = ap.parse_args()
+
+    try:
+        cases = read_cases(args.cases)
+    except CaseError as e:
+        sys.exit(f"zin tests: {args.cases}: {e}")
+    if args.read_only:
+        print(f"zin tests: {args.cases}: {len(cases)} cases read")
+        return
+
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             sys.exit(f"zin tests: {tool} (Icarus Verilog) is not on PATH")
-    for path in (MODEL, PARAMS):
-        if not os.path.isfile(path):
-            sys.exit(f"zin tests: no {path}")
+    if not os.path.isfile(MODEL):
+        sys.exit(f"zin tests: no {MODEL}")
     shutil.rmtree(WORK, ignore_errors=True)
     os.makedirs(WORK)
-    pairs = read_params(PARAMS)
+    re50, miller = cases["re50"], cases["miller"]
     results = [
-        ("re50",) + case_functions("re50", {"re_zin": "re_zin(32e-15, 64e-3, 10e-15)"},
-                                   {"re_zin": 50.0}),
-        ("miller",) + case_functions("miller", {"c_miller": "c_miller(10e-15, 64e-3, 100.0)"},
-                                     {"c_miller": 74e-15}),
-        ("crossings",) + case_crossings(pairs),
-        ("missing-parameter",) + case_missing(pairs),
+        ("re50",) + case_functions("re50", [re50[:3]], re50[3]),
+        ("miller",) + case_functions("miller", [miller[:3]], miller[3]),
+        ("crossings",) + case_crossings(cases["crossings"]),
+        ("missing-parameter",) + case_missing(cases["missing-parameter"]),
     ]
     for name, ok, text in results:
         print(f"{'PASS' if ok else 'FAIL'} {name}: {text}")
