@@ -14,7 +14,7 @@
 * ~17 ns after iref stops at tt); with no iref at all the rail stays off.
 .subckt lna_bias vdd en iref vb1 vb2 vb4 sw_n gnd
 *
-* --- reference and en-gated NMOS mirror --------------------------------
+* reference and en-gated NMOS mirror
 * reference diode: 100 uA at VGS ~ 0.95 V; L = 1 um for matching
 XMN0 iref iref gnd gnd sg13_hv_nmos w=20u l=1u ng=2
 * leg A: 100 uA (1:1) into the PMOS diode; XSNA cuts it while en is low.
@@ -38,8 +38,8 @@ XMNB pg iref nb gnd sg13_hv_nmos w=40u l=1u ng=4
 XSNB1 nb en nb2 gnd sg13_hv_nmos w=20u l=0.45u ng=2
 XSNB2 nb2 sw_n gnd gnd sg13_hv_nmos w=20u l=0.45u ng=2
 *
-* --- PMOS mirror on vdd -------------------------------------------------
-* diode: 100 uA; L = 1 um; every leg keeps >= 0.25 V of VSD at 1.35 V (R7)
+* PMOS mirror on vdd
+* diode: 100 uA; L = 1 um; every leg keeps >= 0.25 V of VSD at 1.35 V
 XMP0 pg pg vdd vdd sg13_hv_pmos w=40u l=1u ng=4
 * en low: pg pulled to vdd, so every PMOS leg is off and no bias flows
 XSP0 pg en vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1
@@ -50,11 +50,11 @@ XMP2 vb2 pg vdd vdd sg13_hv_pmos w=137u l=1u ng=12
 * 100 uA into M4's mirror diode (1:1)
 XMP4 vb4 pg vdd vdd sg13_hv_pmos w=40u l=1u ng=4
 *
-* --- replicas -----------------------------------------------------------
+* replicas
 * Q1R: one Nx=1 instance at 1/16 of Q1's current, so the current density
 * (0.31 mA per Nx) and the heat per instance match Q1's (note N1);
 * RB1R = 16 RB1 copies the base drop; RE1R = 16 (RE1/16 + strap and via
-* farms 0.27 + Ls's 1.04 ohm) = 27.2 ohm copies the emitter drop (R19);
+* farms 0.27 + Ls's 1.04 ohm) = 27.2 ohm copies the emitter drop;
 * so xb1 is the voltage b1 must reach
 XQ1R vb1 xb1 xe1 gnd npn13G2 Nx=1
 XRB1R vb1 xb1 gnd rppd w=1u l=124u
@@ -74,7 +74,7 @@ XCV2 vb2 gnd cap_cmim w=26u l=26u
 * 100 uA sets 8 mA in Q3 (tt)
 XM4R vb4 vb4 gnd gnd sg13_hv_nmos w=6.3u l=0.45u ng=1
 *
-* --- iref-loss detector (review case 2) --------------------------------
+* iref-loss detector
 * current comparator: an iref mirror leg (up to 100 uA) pulls k down
 * against a fixed ~12 uA from XPK (gate at gnd, 1/1 um); when iref stops,
 * the reference diode discharges its gate line and k passes 0.8 V ~8 ns
@@ -90,7 +90,7 @@ XPY y k vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1
 * sw_n up at the start of a wake until the mirror is alive; off while on
 XMPU sw_n y vdd vdd sg13_hv_pmos w=200u l=0.45u ng=20
 *
-* --- header drive -------------------------------------------------------
+* header drive
 * en low: sw_n past 1 V within ~4 ns (header off, rail pulldown on). Of
 * 40, 80, 160 and 400 um, 160 um gave the lowest VCE over a wake and sleep
 * at fast, -40 C, 1.65 V (1.39 V; 400 um 1.41 V): faster, the falling rail

@@ -1,17 +1,12 @@
-* lna_stage2: second common-emitter stage with rsil shunt feedback.
-* Ports: cd out2 vb2 lp2 le2 vddsw gnd
-*   cd   input, AC-coupled from stage 1's Cd node   out2  output to the follower
-*   vb2  bias from lna_bias, through RB2             lp2   RL2's top, to Lp in lna_top
-*   le2  RE2's foot, to the emitter coil Le2 in lna_top
+* lna_stage2: second common-emitter stage with rsil shunt feedback
 * Typical Q2 current 5 mA. Its noise reaches rfin through Av1, which is
-* least at 8 GHz (R13), so its degeneration is mostly a coil (noiseless)
-* and partly RE2. Rin2 at 3 GHz is about half of R1's 10/(w Cd) since
-* design note 18: its real part is mostly the coil's wT Le2, which makes no
-* noise; S11 and NF over the box show what Rin2 stood for.
+* least at 8 GHz, so its degeneration is mostly a coil (noiseless) and
+* partly RE2. Rin2 at 3 GHz is about half of 10/(w Cd) since design note
+* 18: its real part is mostly the coil's wT Le2, which makes no noise.
 .subckt lna_stage2 cd out2 vb2 lp2 le2 vddsw gnd
 * Cc2 1.35 pF: > 5x Q2's degenerated input capacitance
 XCC2 cd b2 cap_cmim w=30u l=30u
-* RB2 5 kohm base feed: high against 1/(w Cd) ~ 100 ohm at 3 GHz (R1)
+* RB2 5 kohm base feed: high against 1/(w Cd) ~ 100 ohm at 3 GHz
 XRB2 vb2 b2 gnd rppd w=1u l=19u
 * Q2: 4 x Nx=4 (Nx 16, 0.31 mA per Nx): rb ~ 7 ohm
 XQ2A out2 b2 e2 gnd npn13G2 Nx=4
@@ -19,7 +14,7 @@ XQ2B out2 b2 e2 gnd npn13G2 Nx=4
 XQ2C out2 b2 e2 gnd npn13G2 Nx=4
 XQ2D out2 b2 e2 gnd npn13G2 Nx=4
 * RE2 4 ohm in series with Le2 (0.55 nH, 19 ohm at 5.5 GHz): |Ze| ~ 20
-* ohm at 5.5 GHz sets stage 2's IIP3 in volts at b2 (R11), as 12.7 ohm
+* ohm at 5.5 GHz sets stage 2's IIP3 in volts at b2, as 12.7 ohm
 * with 0.4 nH did; that RE2 made 28 % of F - 1 at slow, 85 C, 8 GHz
 * (design notes 5 and 18)
 XRE2 e2 le2 gnd rsil w=4u l=1u

@@ -71,7 +71,7 @@ endpackage
 // behind rbx, rbi and re with RE1, the strap, R(Ls) and jw Ls below it; Cd
 // loaded by stage 2 through Cc2. (The simple Cd / (Gm Ccb), rezin_simple_ohm,
 // gives 9.6 ohm at tt with Cd its cmim and wiring, where the nodal Re[Zin]
-// is 57.2 ohm: review R17.) SV has no complex type: the system
+// is 57.2 ohm.) SV has no complex type: the system
 //   [G -B; B G] [Re v; Im v] = [Re i; Im i]
 // is solved in reals, and the few complex products and quotients of the
 // results are functions on (re, im) pairs. A 1 A current into rfin, the
@@ -781,7 +781,7 @@ module liawake_lna #(
     nodal(f);
     return v_im[N_RFIN];
   endfunction
-  // Av1 = |v(cd) / v(b1)| (dB), stage 1's voltage gain (review R3)
+  // Av1 = |v(cd) / v(b1)| (dB), stage 1's voltage gain
   function automatic real av1_db(input real f);
     nodal(f);
     return db20(cabs(v_re[N_CD], v_im[N_CD]) / cabs(v_re[N_B1], v_im[N_B1]));
@@ -803,7 +803,7 @@ module liawake_lna #(
   function automatic real f_upper_hz();
     return liawake_zin::f_high(LS, LD, cd_f());
   endfunction
-  // Cd / (Gm Ccb): the simple mid-band Re[Zin] (review R17: not the band's)
+  // Cd / (Gm Ccb): the simple mid-band Re[Zin] (not the band's)
   function automatic real rezin_simple_ohm();
     return liawake_zin::re_zin(cd_f(), Q1_GM, ccb_f());
   endfunction

@@ -324,11 +324,11 @@ class Sheet:
                        f"{fmt(max(box.values()))} | {self.describe(box)} | {self.limits(bench, name)} |")
         self.w("", "### The drawn core", "", "Each cell's drawn area and the wiring capacitance of its extraction (capacitance only).", "",
                "| cell | area (um2) | wiring (fF) | from |", "|---|---|---|---|")
-        figures, source, core = self.run.report.get("figures", {}), f"{self.args.shown}/report.json", self.args.core / "report.json"
+        figures, source, core = self.run.report.get("figures", {}), "the run's report", self.args.core / "report.json"
         if not any(k.endswith(".area_um2") for k in figures) and core.is_file():
             core_report = json.loads(core.read_text())
             figures = core_report.get("figures", {})
-            source = f"{self.args.core_shown}/report.json (`signoff run signoff/core.toml`, verdict SIGNOFF {core_report.get('verdict')})"
+            source = f"`signoff run signoff/core.toml` of the same checkout, verdict SIGNOFF {core_report.get('verdict')}"
         for cell in ("lna_input", "lna_bias"):
             if self.need(f"{cell}.area_um2" in figures and f"{cell}.wiring_fF" in figures, f"{cell}'s area and wiring (nor in {self.args.core_shown}/report.json)"):
                 self.w(f"| {cell} | {figures[f'{cell}.area_um2']:.0f} | {figures[f'{cell}.wiring_fF']:.0f} | {source} |")
@@ -358,7 +358,7 @@ class Sheet:
     # ---- the page ---------------------------------------------------------------------
     def write(self, commit):
         run, out = self.run, Path(self.args.out)
-        label = f"`signoff run {CONFIG}` in {self.args.shown}, commit {commit}, ended {run.date:%Y-%m-%d %H:%M} UTC"
+        label = f"`signoff run {CONFIG}` of commit {commit}, ended {run.date:%Y-%m-%d %H:%M} UTC"
         self.w("## What it is", "",
                "liawake-lna is a 3 to 8 GHz wideband low-noise amplifier macro on IHP SG13G2 for the front end of a duty-cycled "
                "impulse-radio receiver. Its npn13G2 input stage has no passive ladder ahead of it: the input is matched through "
