@@ -1,27 +1,8 @@
-# liawake-lna: one bench through `signoff sim` at one corner and point,
-# and the whole sign-off as the test command.
-#
-#   make sparams CORNER=slow TEMP=85   S-parameters; leaves build/lna_<corner>_<vdd>V_<temp>C.s2p
-#   make noise CORNER=fast             noise figure from .noise
-#   make twotone                       IIP3, tones at 5.4 and 5.6 GHz
-#   make wake                          wake-up time and power (wake), off current (off)
-#   make gds                           draws the core (layout/core.py): build/gds/lna_input.gds, lna_bias.gds
-#   make core                          draws, checks the core (signoff/core.toml: drc, lvs, pex, its rows),
-#                                      then sparams on the extracted netlists at CORNER
-#   make extracted                     draws, extracts both cells (signoff extract) and merges lna_bias's fingers
-#   make png                           the drawn cells' pictures in doc/ (committed)
-#   make datasheet [RUN=...]           doc/datasheet.md and its plots from one `signoff run` (default build/signoff/liawake);
-#                                      COMMIT=sha names the run's commit where the checkout's files differ from its inputs
-#   make zin-tests                     the model's Zin tests (tests/model/zin_tests.py): the specification's four cases,
-#                                      typed into tests/cases/zin.toml; then that a missing or garbled case file fails
-#   make model-params                  the SystemVerilog model's parameters at tt, slow and fast, each at its own point:
-#                                      runs modelparams, sparams and wake there, model/params.py writes model/params_*.svh
-#   make model CORNER=slow             the model bench: its own parameters made at CORNER, the model with them and with
-#                                      the committed ones against the transistors (S21 at 5.5 GHz)
-#   make check                         draws, then the Zin tests, the whole sign-off (core, then the macro), then signoff/pending
-#
-# CORNER is one of the corners of signoff/liawake.limits.toml (default tt);
-# VDD and TEMP default to that corner's own supply and temperature.
+# liawake-lna: the benches through `signoff sim` at one corner and point, the
+# drawn core, the model and the whole sign-off (make check, the test command)
+# CORNER is a corner of signoff/liawake.limits.toml (default tt); VDD and TEMP
+# default to that corner's own supply and temperature. The README lists the
+# targets.
 
 SHELL  := /bin/bash
 CONFIG := signoff/liawake.toml
