@@ -395,3 +395,48 @@ by a third from one CI to the next here. The issue's 30 minutes stand in
 signoff/pending (ci-time) with both machines' figures. Not taken: a
 28-point grid (note 26: ~12 % fewer steps, the gain 0.03..0.05 dB low);
 fewer wake runs (the box and the 20 mismatch samples are the lock's).
+
+### 28. The wake bench was still two thirds of CI's CPU time
+Run: `.ci/run` on a clean clone of 365ea98 under `taskset -c 0,1`, 2026-12-24:
+59.7 min and 6,804 CPU-s; from its run folders, the 33 wake runs took
+3,894 s (118 s a run), 57 % of the macro's configuration.
+Cause: the wake run's steps were held at the 5.68 ps grid (gear, 32 points
+a 5.5 GHz period) over 910 ns. Gear damps the tone: at tt the reference
+read 18.577 dB at 32 points and 18.670 dB at 64. Fewer points with one
+source amplitude for the whole run failed for another reason: linearize
+interpolates between the simulator's points, which sit off the grid after
+every breakpoint, and at 16 points that costs up to 0.17 dB of amplitude,
+so the reference's two halves disagreed by 0.091 dB (trap at 16 points).
+Fix: trap at 20 points a period. Each window's gain is its output
+amplitude over its own source amplitude, so the interpolation divides out
+(the same reference's halves then agreed within 0.0003 dB). The power and
+the stage currents are read over the reference run's 10..110 ns, which
+starts at the en-high operating point and so is the settled on state. The
+first on period is 250 ns like the second (a wake within 150 ns, then its
+two 50 ns windows), en rises at 10 ns, and the last sleep is 20 ns (the
+highest VCE comes 3..6 ns after en falls). The runs are 110 + 630 ns, 65 k
+steps against 160 k.
+Old against new: the old bench's figures from that CI run, the new bench
+by `signoff sim signoff/liawake.toml wake --corner tt,slow,fast --samples
+0` (the 12 box points and the three corners' own points, 4 at a time).
+Over those 13 points wake_ns moved by at most 0.28 ns (wake1_ns 0.17,
+wake2_ns 0.31), vce_max_v by 2.4 mV and power_mw by 0.11 mW (tt 28.965 to
+28.928 mW, the settled state). wake_gain_db rose by 0.03..0.07 dB, gear's
+damping gone. settled_db reached 0.036 dB at slow, 1.35 V, 85 C (limit
+0.1), since the first period's windows now sit 150..250 ns after its edge.
+idd_settle_ns is now taken against the reference's settled current: up
+to 33 ns later (230 ns at slow, 1.35 V, 85 C). CPU: 63 s a run against
+118 s. header_held_off (final gain -69.3 dB) and slow_vb1 (first on period
+ending at 0.75 dB against 18.64 dB) still give no wake_ns at tt.
+What the grid cannot settle: Q2 saturates while the rail comes up (out2
+at 0.12..0.36 V for about 8 ns), and its recovery depends on the step
+without converging. 88 ns after the first edge at tt (a 100 ns run,
+ngspice directly), out2 read 0.217, 0.226, 0.239, 0.257 and 0.278 V at
+16, 32, 64, 128 and 256 points a period with trap, and 0.198 and 0.232 V
+at 16 and 128 points with no tone. Over the old schedule at tt, wake2_ns
+read 45.39, 44.38, 43.15 and 41.73 ns with trap at 16, 32, 64 and 128
+points, and 44.82, 43.66 and 42.28 ns with gear at 32, 64 and 128; wake1_ns
+moved by 0.19 ns over the same grids. So wake_ns carries a few ns of
+numerical spread, always later on the coarser grids. Trap at 20 points
+keeps the old bench's reading (16 points was 0.6 ns later at tt), and
+reltol 3e-3 saved no time (2.5 Newton iterations a step already).
