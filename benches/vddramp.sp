@@ -1,28 +1,26 @@
-* vddramp: the supply ramping from 0 to vdd with en high (R6 misuse)
-* Prints, for ramps of 1 us (ramp1) and 10 us (ramp10): rampN_vce_max_v
-* (every HBT of benches/hbts.inc, whole run), rampN_gain_db (5.5 GHz gain
-* 0.5 us after the ramp's end) and rampN_gain_err_db (its distance from the
-* gain of a reference run that starts at the en-high operating point);
-* and ref_gain_db.
-* en rides on vdd (en high), iref's 100 uA flows from t=0. A 5.5 GHz tone,
-* -40 dBm available, starts 0.4 us after the ramp's end; the gain is the
-* output amplitude over the available one, a DFT over the 20 periods that
-* end 0.5 us after the ramp. The reference run has the same tone, steps and
-* DFT, so their common error cancels in rampN_gain_err_db.
-* Steps: at most 1 ns; the solver takes the tone's own steps once it
-* starts (reltol 1e-4).
-* A run that does not reach its end prints nothing of its own.
+* vddramp: lna_top with its supply ramping from 0 in 1 and 10 us, en high
+* With en tied to a supply that rises slowly, the bias cell must start up
+* without overstressing an HBT and reach the same gain as from the en-high
+* operating point. Each ramp, and a reference that starts at that operating
+* point, is a transient of the same macro with iref's 100 uA from t = 0. The
+* gain 0.5 us after the ramp's end is read from a 5.5 GHz tone, -40 dBm
+* available, and compared with the reference's, which has the same tone,
+* steps and DFT, so their common error cancels.
 .include ip/lna_top.sp
-* KLU in place of ngspice's default sparse solver: at tt, 1.65 V, 85 C it
-* printed the same figures to 6 digits in 29 % less time (67 s against
-* 95 s, signoff sim; the noise bench keeps the default: kit notes)
+* KLU: the default solver's figures in less time (not for .noise)
 .option klu
-* tr: the ramp's length; ref = 1: the reference, vdd and en high from t=0
+* tr: the ramp's length; ref = 1: vdd and en high from t = 0
 .param tr=1u ref=0
-vdd vdd 0 pwl(0 {ref*vdd} {tr} {vdd})
+.param ts={tr + 0.49u}
+
+* The tone starts 10 ns before the end (ts), which leaves 6 ns of settling
+* ahead of the DFT's 20 periods. vdd's pwl has corners at ts, so the solver
+* enters the tone with ps steps and then follows it, rather than stepping
+* over it with the ramp's steps.
+vdd vdd 0 pwl(0 {ref*vdd} {tr} {vdd} {ts} {vdd} {ts + 10p} {vdd})
 ven en 0 pwl(0 {ref*vdd} {tr} {vdd})
 iref 0 iref dc 100u
-vs src 0 dc 0 sin(0 6.3246m 5.5g {tr + 0.4u})
+vs src 0 dc 0 sin(0 6.3246m 5.5g {ts})
 rs src rfin 50
 rl rfout 0 50
 x1 vdd 0 rfin rfout en iref lna_top
@@ -33,7 +31,7 @@ let np = 32
 let dt = 1/f0/np
 let ok = 1
 foreach c 0 1 10
-  * case 0 is the reference
+  * reference, then ramps of 1 and 10 us
   if $c = 0
     alterparam ref = 1
     alterparam tr = 0.1u
@@ -54,12 +52,14 @@ foreach c 0 1 10
   end
   let tr = tr*1e-6
   let tstop = tr + 0.5e-6
-  tran $&dt $&tstop 0 1n
+
+  tran $&dt $&tstop 0 10n
   let tend = time[length(time)-1]
   if tend < tstop - 1e-10
     echo "vddramp: the transient of case $c did not reach its end"
     let ok = 0
   end
+
   let vcemax = -10
   foreach q $hbt_vce
     if vecmax($q) gt vcemax
@@ -67,10 +67,17 @@ foreach c 0 1 10
     end
   end
   set vce$c = "$&vcemax"
-  * one DFT over the last 20 periods, on a uniform grid of np points a period
+
+  * the tone resolved, 10 points a period or more
   let ta = tstop - 20/f0 - dt/2
+  let nraw = mean(time ge ta)*length(time)
+  if nraw < 200
+    echo "vddramp: the tone of case $c was not resolved ($&nraw points in 20 periods)"
+    let ok = 0
+  end
+
+  * one DFT over the last 20 periods, 32 points a period
   set s_ta = "$&ta"
-  set s_dt = "$&dt"
   linearize v(src) v(rfout)
   let ta = $s_ta
   let wt = 2*pi*5.5e9*time
@@ -84,7 +91,9 @@ foreach c 0 1 10
   set gain$c = "$&g"
   set n$c = "$&nsel"
 end
+
 echo "points_ref = $n0"
+
 if ok = 1
   let gref = $gain0
   echo "ref_gain_db = $&gref"
