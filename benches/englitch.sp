@@ -12,12 +12,13 @@
 * e0: en before the glitch; tg: its length, from 20 ns; tone: 1 in a drop
 .param e0=0 tg=2n tone=0
 
-* the tone runs until 20 ns after the glitch (t1, whole periods for both
-* lengths), because it adds a few mV to the highest VCE, which comes within
-* 8 ns of an edge. It starts again 20 ns before the gain is judged (t2), as
-* it did at t = 0. en's pwl has corners at t2 so that the solver enters that
-* burst with ps steps instead of stepping over it.
-.param t1={tg + 40n} t2={tg + 160.2n}
+* the tone runs until 40 ns after the glitch (t1, whole periods for both
+* lengths), because it adds a few mV to the highest VCE, which came up to
+* 31 ns after the glitch (slow, 1.35 V, 85 C). It starts again 20 ns before
+* the gain is judged (t2), as it did at t = 0. en's pwl has corners at t2 so
+* that the solver enters that burst with ps steps instead of stepping over
+* it.
+.param t1={tg + 60n} t2={tg + 160.2n}
 vdd vdd 0 {vdd}
 ven en 0 pwl(0 {e0*vdd} 20n {e0*vdd} 20.2n {(1-e0)*vdd} {20n + tg} {(1-e0)*vdd}
 + {20.2n + tg} {e0*vdd} {t2} {e0*vdd} {t2 + 10p} {e0*vdd})
