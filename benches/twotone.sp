@@ -45,7 +45,7 @@ foreach lev -35 -45
   end
 
   * fixed 3.125 ps steps, 58 a period: IIP3 within 0.05 dB and VCE within
-  * 1.1 mV of 1 ps steps at the three corners' own points (design note 28).
+  * 1.1 mV of 1 ps steps at the three corners' own points (design note 29).
   * The steps must stay uniform, because a cut step leaks the fundamentals'
   * interpolation error into the IM3 bins.
   tran 3.125p 20n 0 3.125p

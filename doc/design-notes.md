@@ -440,3 +440,41 @@ moved by 0.19 ns over the same grids. So wake_ns carries a few ns of
 numerical spread, always later on the coarser grids. Trap at 20 points
 keeps the old bench's reading (16 points was 0.6 ns later at tt), and
 reltol 3e-3 saved no time (2.5 Newton iterations a step already).
+
+### 29. Twotone, englitch, vddramp and misuse stepped at RF where no tone was read
+Run: the 365ea98 CI of note 28: twotone's 33 runs took 1,022 CPU-s,
+englitch's 6 runs 609 s, vddramp's 6 runs 373 s and misuse's 6 runs 224 s.
+Cause: each held one step size for the whole run. twotone's maximum step
+was 1 ps (180 points a 5.5 GHz period) with a 0.25 ps DFT grid; englitch
+and misuse held 20 ps over 150..400 ns, most of it with no tone (misuse
+has none); vddramp held 1 ns over its whole ramp, so the solver crossed
+into the tone with ramp-sized steps and then had to follow it.
+Fix: twotone takes fixed 3.125 ps steps (58 a period of the 5.6 GHz tone),
+the bench's DFT grid, and fails when a step was cut (a cut step leaks the
+fundamentals' interpolation error into the IM3 bins). englitch's tone
+runs until 40 ns after the glitch (it adds a few mV to the highest VCE,
+which came up to 31 ns after the glitch at slow, 1.35 V, 85 C) and again
+from 20 ns before the gain is judged, with a pwl corner on en so the
+solver enters that burst with ps steps; the pulses have no tone; the
+steps are capped at 0.2 ns. vddramp's tone starts 10 ns before its end,
+with a pwl corner there, steps capped at 10 ns. misuse's steps are capped
+at 0.2 ns and its rail time is interpolated between the points around
+the crossing. englitch and vddramp fail when the tone had fewer than 10
+points a period in a window they read.
+Old against new, `signoff sim signoff/liawake.toml BENCH --corner C --at
+vdd=V --at temp=T --samples 0 -j 1` on clean clones of e56f6f5 (old) and
+ed85fe2 (new), both extracted, at tt 1.5 V 27 C, slow 1.35 V 85 C and
+fast 1.65 V -40 C, seven runs at once: iip3_dbm moved by -0.027, -0.001
+and +0.047 dB (a sideband by at most 0.086 dB, iip3_low_dbm at fast),
+twotone's gain_5p4_db by at most 0.034 dB and its VCE figures by at most
+1.0 mV; englitch's VCE by at most 0.3 mV, its gains by 0.003 dB and
+gain_err by 0.0025 dB; vddramp's figures by at most 0.0001 dB and
+0.6 mV; misuse's VCE by 0.3 mV, iref_loss_rail_ns by 0.024 ns and the
+rails by 0.04 mV. pulse2_vddsw_v, a rail held off, went from 1.2e-5 V to
+5e-8 V at tt (limit 0.1 V). CPU a run, old against new (tt, slow, fast):
+twotone 48, 48, 44 s against 21, 23, 20 s; englitch 154, 169, 162 against
+57, 51, 49; vddramp 92, 102, 98 against 16, 14, 13; misuse 62, 64, 57
+against 12, 9, 11.
+The planted fault no_iref_loss_pullup, patched into a copy of ed85fe2 and
+extracted, still fails iref_loss_rail with the new misuse: the rail at
+1.649 V 100 ns after iref stops (tt, 1.65 V, 85 C).
