@@ -1,63 +1,146 @@
-Second review of the plan: the cases that held
-==============================================
+liawake-lna: design review
+==========================
 
-The cases below came from a second reading of the plan and the
-specification (an issue of the project, filed by a person). Each was
-checked by the shortest simulation that could show it, on the first-cut
-blocks. Only the cases that held for the plan are entered here, each with
-what it was, what showed it and what was done. Figures name the runs that
-made them; "scratch" runs are development decks outside the repository.
+Each fault that a review of the plan showed with a failing case, what was
+done, and the test or run that covers it. R1..R15 and N1 are the first
+review of the plan (before any circuit), S1..S4 the cases of its second
+reading that held on the first-cut blocks, R16..R20 the review of the
+drawn core and the model, R21..R25 the review of the plan after the
+specification (architecture.md, "After the specification"). Severity:
+serious (a locked row or the sign-off fails), moderate (a margin or a
+figure is lost), minor. No limit was eased for any of them.
 
-Case 1: a slowly settling gain could pass the wake bench
---------------------------------------------------------
-The plan took the final gain from the last 100 ns of each on period of the
-wake run itself. A bias that drifts with a 1 us time constant moves less
-than 0.1 dB between the last two 50 ns windows and sits within 1 dB of its
-own late mean at 150 ns, so both tests pass while the true wake time is
-about 1 us. This follows from the plan's definition alone, by arithmetic.
+CI is `.ci/run` on a clean clone of 02f3182 with ../shared beside it and
+an empty HOME, 2026-12-24, under `taskset -c 0,1` (20.3 min, 2,382 CPU-s); its figures are
+each point's run log, over the vdd {1.35, 1.65} x temp {-40, 85} box at
+tt, slow and fast unless a row says otherwise, on the macro with lna_input
+and lna_bias extracted.
 
-Done: benches/wake.sp takes the final gain from a separate transient that
-starts at the en-high operating point (same corner, supply, temperature and
-tone) and judges both wakes, and each on period's end, against it. The
-planted fault tests/faults/slow_vb1.patch (vb1's decoupling made 100 times
-larger) must fail the row wake_tt.
+.. list-table::
+   :header-rows: 1
+   :widths: 24 8 34 34
 
-Case 2: with iref lost while on, the rail stayed up
----------------------------------------------------
-In the plan only the en-gated PMOS could raise the header gate sw_n, so
-with en high and iref gone the header stayed on while the bases decayed.
-Shown by benches/misuse.sp on a copy without the pull-up added below
-(tests/faults/no_iref_loss_pullup.patch applied; `signoff sim ... misuse
---corner tt --at vdd=1.65 --at temp=27 --samples 0`): 100 ns after iref
-stopped the rail was still at 1.649 V, and the highest VCE reached 1.646 V
-against the 1.5 V limit.
-
-Done: lna_bias has a current comparator (an iref mirror leg against a fixed
-~12 uA pull-up) driving a 200 um hv PMOS on sw_n (XMPU), which opens the
-header when the mirror dies and keeps the rail off with no iref at all.
-benches/misuse.sp and the rows iref_loss_vce, iref_loss_rail, noiref_rail
-and noiref_edge_rail (1.65 V, -40 and 85 C, every corner) hold it; the
-planted fault tests/faults/no_iref_loss_pullup.patch must fail
-iref_loss_rail.
-
-Case 3: the follower's sink had no headroom at 1.35 V, -40 C
------------------------------------------------------------
-With Q3's base fed from a PMOS-made vb3 (at most vdd - 0.25 V) and RC3 in
-its collector, a scratch sparams deck at slow, 1.35 V, -40 C (vb3 = 1.10 V,
-the plan's bound) put Q3's emitter at 0.19 V: M4 in triode (VDS 0.19 V
-against a VDSAT of 0.22 V), Q3's current 5.8 mA instead of 6.6 mA.
-
-Done, as suggested: RB3 goes to vddsw and RC3 is gone; VCE3 = VBE3 + IB3
-RB3 in every state. At the same point the sparams bench prints
-m4_vds_v = 0.44 V with 0.22 V over VDSAT (fast, 1.35 V, -40 C).
-
-Case 4: wake was proven with iref flowing during sleep
-------------------------------------------------------
-The plan's wake and off benches kept iref at 100 uA while en was low, so
-the reference diode was already biased when en rose, which is not the
-zero-bias off state; a user who stops iref in sleep was not covered.
-
-Done: benches/wake.sp switches iref on and off with en, so the iref line's
-charging is inside every wake; benches/off.sp prints off_ua with iref on
-and off_iref0_ua with it stopped; the README's pin table says that iref may
-be zero while en is low, and that power counts vdd times iref.
+   * - failing case
+     - severity
+     - fix, or the reason for none
+     - covered by, and what CI showed
+   * - R1 stage 2's shunt-feedback input loads Cd: Rin2 30..100 ohm against 1/(w Cd) of 140..370 ohm, S11 at 3 GHz -0.2..-1.3 dB
+     - serious
+     - RE2 and Le2 in stage 2's emitter, Cd ~1 pF, the rule Rin2 >= 10/(w Cd) at 3 GHz. The rule is not met: since design note 18 Rin2's real part is mostly the emitter coil's wT Le2, which makes no noise
+     - sparams rin2_3_ohm against rin2_need_ohm: Rin2 384.6..607.0 ohm against 926.8..1187.6 ohm (listed in signoff/pending); rows s11 and stability: S11 <= -9.84 dB, mu >= 1.080
+   * - R2 Re[Zin] = Cd/(Gm Ccb) breaks with a large Ls: S11 at 8 GHz -2.5 dB with Ls 0.3 nH
+     - serious
+     - the general Yin equation in the plan; Ls kept at 0.3 nH (w gm Ls ~2 at 5.5 GHz), since the match needs its lag (design note 1)
+     - rows s11 (box) and s11_tt: worst -9.84 dB (fast, 1.35 V, -40 C)
+   * - R3 the match pins Av1 = 1/(w Re[Zin] Ccb): with the device's own Ccb, Av1 28..36 dB and IIP3 out of reach
+     - serious
+     - Cfb so that Ccb ~100..150 fF, Cd ~1 pF, Av1 ~8 dB at 5.5 GHz
+     - sparams av1_3_db, av1_5p5_db, av1_8_db: 13.79, 8.16 and 4.57 dB at tt's point; row iip3: worst -8.96 dBm
+   * - R4 a collector choke made the load inductive and the input negative: S11 > 0 dB at 1..2 GHz, mu < 1
+     - serious
+     - a resistive feed RC1; no inductive collector load from 0.5 to 20 GHz
+     - row stability (mu from 0.5 to 20 GHz): mu >= 1.080; wake settled_db <= 0.036 dB (its own limit 0.1)
+   * - R5 Ld does not lift the top of the band; above f_H the input goes negative (S11 +4..+10 dB at 15..20 GHz)
+     - serious
+     - f_H at 10..14 GHz with Ld ~0.1 nH, Rd's damping, the top of the band lifted by stage 2's Lp
+     - sparams rezin_min_ohm (0.5 to 20 GHz): >= 6.66 ohm; row stability
+   * - R6 VCE <= 1.5 V at 1.65 V hung on a sequence the plan could not deliver (a rail with no current, no iref with en high)
+     - serious
+     - a soft-start header pulled down by an en-gated mirror of iref and opened at once by an hv PMOS on en; misuse cases
+     - rows vce (wake), iref_loss_vce, iref_loss_rail, noiref_rail, noiref_edge_rail (misuse), pulse2/20 and drop2/20 (englitch), ramp1/10 (vddramp): wake VCE <= 1.443 V; the rest in the README's table
+   * - R7 the output stack had no headroom at 1.35 V, -40 C: Q4 saturates
+     - serious
+     - an hv NMOS sink M4 in place of the npn sink; every PMOS-fed bias node at least 0.25 V below vdd
+     - sparams margin_vb1_v, margin_vb2_v, margin_vb4_v, m4_vds_margin_v: >= 0.357 V and >= 0.173 V over the box; s21 at slow, 1.35 V, -40 C 15.89 dB
+   * - R8 the precharge filled vb1's decoupling but not the input DC block behind RB1: vb1 sags ~0.3 V after release
+     - serious
+     - the precharge is the mirror at 3x while the header is off; vb1 and the base node charge together
+     - rows wake (both wakes, the second after 100 ns of sleep) and wake_mismatch: worst 62.92 (box), 47.43 (mismatch) ns; signoff/core.toml row bias_vb1_settle (lna_bias alone): 111.2 (limit 130) ns
+   * - R9 wake_ns compared the output with itself, so a macro that never wakes passed
+     - serious
+     - gain as output over source; the final gain from a separate run started at the en-high point; a transition, a settled end and a second wake required, or no figure
+     - planted faults header_held_off and slow_vb1 (fails spec:wake_tt): caught in CI
+   * - R10 the VCE windows left no room for signal swing: the follower at ~1.6 V peak under -30 dBm tones
+     - serious
+     - DC windows [0.4 V + v_pk, 1.5 V - v_pk]; twotone prints VCE over its whole run
+     - row vce_signal (twotone, box): 1.425 V
+   * - R11 stage 2's IIP3 line was ~10 dB optimistic: cascade below -12 dBm
+     - serious
+     - each stage budgeted in volts at its base, referred through Av1; RE2 and Le2; Av1 ~8 dB (design note 4)
+     - rows iip3 (box) and iip3_mismatch: worst -8.96 dBm
+   * - R12 the wake budget added time constants as if they were delays: ~180 ns
+     - moderate
+     - settling budgeted to 2 mV (6 tau); RB1 Cin <= 15 ns; the precharge drives the base node
+     - rows wake and wake_mismatch: worst 62.92 (box), 47.43 (mismatch) ns
+   * - R13 NF at 8 GHz, slow, 85 C needs the Av1 that IIP3 cannot afford: NF ~4.3..4.7 dB
+     - serious
+     - one Av1 at both corners; Q2 Nx >= 8; the margin bought on the schematic first (design note 18). nf_stretch is out of reach, as the review expected
+     - rows nf (box) and nf_mismatch: worst 4.03 dB; nf_stretch missed, listed in signoff/pending
+   * - R14 the gain slope was paid from the S11 budget: Re[Zin] ~100 ohm at 8 GHz, S11 ~-7.7 dB hot
+     - moderate
+     - shunt peaking Lp in stage 2's load; Re[Zin] <= 75 ohm at 8 GHz
+     - sparams rezin_8_ohm: 53.3..65.6 ohm; S21 band minimum 12.82 dB. The slope itself (5.5..9.0 dB) is not built yet (R25)
+   * - R15 the bias cell's 0.6 mA was not real: replicas at full density cost 1.4..2.4 mA
+     - moderate
+     - Q1's replica by area, Q2's by emitter-resistor ratio, Q3's current from the sink's mirror
+     - row power at tt: 28.93 mW; wake ic1_ma, ic2_ma, ic3_ma: 5.07, 5.21 and 8.06 mA at tt's point
+   * - N1 self-heating: Q1 ~9..12 K above its replica, +25..35 % Ic
+     - minor
+     - Q1's replica one instance at Q1's current density and heat per instance
+     - sparams ic1_ma over the box and the mismatch samples: 4.50..6.00 mA
+   * - S1 a slowly settling gain passed the wake bench: a 1 us drift moves < 0.1 dB between the last windows
+     - serious
+     - the final gain from a separate run started at the en-high point
+     - planted fault slow_vb1 (vb1's decoupling 100 times larger; fails spec:wake_tt): caught in CI
+   * - S2 with iref lost while on, the rail stayed up: 1.649 V 100 ns later, VCE 1.646 V
+     - serious
+     - a current comparator in lna_bias drives an hv PMOS (XMPU) that opens the header when the mirror dies
+     - rows iref_loss_vce, iref_loss_rail, noiref_rail, noiref_edge_rail; planted fault no_iref_loss_pullup (fails spec:iref_loss_rail): caught in CI
+   * - S3 the follower's sink had no headroom at 1.35 V, -40 C: M4 in triode, Q3 at 5.8 mA for 6.6
+     - serious
+     - RB3 to vddsw, RC3 removed: VCE3 = VBE3 + IB3 RB3 in every state
+     - sparams m4_vds_margin_v: >= 0.173 V over the box
+   * - S4 wake was proven with iref flowing during sleep, not from zero bias
+     - moderate
+     - the wake bench switches iref with en; off prints off_ua and off_iref0_ua; the pin table allows no iref while en is low
+     - row wake (box); off rows at 85 C
+   * - R16 the sparams bench probed inside a device of a drawn cell
+     - serious
+     - Cd's voltage and Ld's branch current only; every bench runs on the extracted cells
+     - every sparams run of CI printed on the extracted core (box, tt's point, 30 mismatch samples)
+   * - R17 the model's simple equations describe another circuit
+     - serious
+     - the model's band gain is a nodal analysis of the circuit as built, on physical parameters; no gain is a parameter
+     - row model_s21: s21_err_db 0.0007, 0.0185 and 0.0025 dB at tt, slow, fast
+   * - R18 the planned Zin faults could not be caught: f_H is symmetric in Ls and Ld
+     - serious
+     - Ls and Ld swapped where f_low takes them; a crossings case and a missing-parameter case
+     - make zin-tests on tests/cases/zin.toml: 4 passed, 0 failed; the case-file tests 8 passed, 0 failed; planted faults swapped_ls_ld and parameter_default: caught in CI
+   * - R19 the margin run left out the b1-c1 load and the emitter strap
+     - moderate
+     - margin bought with b1-c1 10 fF and 0.3 ohm on the schematic (design note 18); as drawn 2.1 fF and 0.27 ohm
+     - rows nf and s21 at slow, 1.35 V, 85 C on the extracted core: 4.03 dB, 12.82 dB
+   * - R20 a datasheet from the rows' figures misstates gain and omits S22
+     - moderate
+     - scripts/datasheet.py reads every figure from each run's log and S22 from the Touchstone files
+     - doc/datasheet.md, made from CI
+   * - R21 the CPU budget could not be met by shorter runs, and its target ignored the slower machine
+     - serious
+     - the saving taken from the cost of a step and the grid: the wake at 20 points a period with trap and a window's own source amplitude (design note 28); the short transients at RF only where a tone is read (design note 29)
+     - CI under taskset -c 0,1 against 365ea98's beside it: 20.3 min and 2,382 CPU-s against 42.8 min and 5,063 CPU-s, SIGNOFF PASS both; the wake's 33 runs 1,583 against 2,941 CPU-s (design note 31)
+   * - R22 parameters made in CI would probe devices that the extraction renames
+     - serious
+     - the model bench runs modelparams on the schematic blocks and adds the extracted wiring; WAKE_* from the committed file; the shipped parameters held by their S21 within 1 dB
+     - rows model_s21, model_gain, model_shipped at each corner's point: shipped_s21_err_db 0.0007, 0.0185 and 0.0025 dB; planted fault ro_tenfold (fails spec:model_gain): model S21 10.348, 6.989 and 13.083 dB against the transistors' 10.350, 6.972 and 13.089 dB at tt, slow and fast
+   * - R23 a new DC emitter resistance in stage 2 breaks the bias replica (~9 % of Q2's current an ohm)
+     - serious
+     - not built yet: lna_bias is to change with stage 2's emitter
+     - nothing yet (ic2_ma over the box, planned)
+   * - R24 the 3.0 dB of IIP3 margin was spent more than once: an RC equaliser with 5 pF costs ~9 dB of stage 2's IIP3
+     - serious
+     - not built yet: the equaliser may spend at most 1.5 dB and the output match 1 dB, each note saying what it spent
+     - nothing yet (row iip3, planned)
+   * - R25 the flat-band levers were mis-sized: a fixed 9 dB rise tilts the flattest points the other way
+     - moderate
+     - not built yet: the rise between 6.0 and 8.5 dB at every point, varying by less than 2.5 dB over the box
+     - nothing yet (rows on s21_ripple_db, s21_below_db, s22_max_db, planned)

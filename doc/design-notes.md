@@ -323,6 +323,34 @@ is then the circuit's, and at slow the envelope's early part is the
 slower one (-3.8 dB 45 ns after en, where the circuit is at -1.3 dB). A
 second, slow term would follow both parts; not done.
 
+### 30. Parameters made in CI: the extraction renames what modelparams reads
+Run: the model bench with its parameters made in its own run, `signoff
+sim signoff/liawake.toml model --corner tt --at vdd=1.5 --at temp=27
+--samples 0`, where $SIGNOFF_NETLIST holds lna_input and lna_bias as
+their extraction.
+Cause: in the extraction the devices are named by the extractor, so the
+modelparams deck's @device[...] reads of Q1's cells, Cd, Cfb and the
+replicas find nothing there; the wiring that the committed files add
+(b1-c1, the emitter strap) exists only in the extraction.
+Fix: benches/model.sh runs modelparams on the schematic blocks of every
+subcircuit that the netlist names (ip/NAME.sp, which must exist), under
+$SIGNOFF_HEADER at the bench's corner, adds the drawn cells' wiring from
+the extraction as make model-params does, and runs model/params.py on
+that. The wake envelope's constants (WAKE_*) come from the committed
+model/params_<corner>.svh, because a command bench cannot share the wake
+bench's run; the bench says so, and S21 does not use them. The bench
+prints s21_err_db for the made parameters (row model_s21) and
+shipped_s21_err_db for the committed ones (row model_shipped, within 1 dB
+at each corner), so a circuit changed without `make model-params` fails.
+The first planted circuit fault, RL2 at half its length, failed no row:
+S21 at 5.5 GHz moved 0.7 to 0.9 dB and stayed above 12 dB at every corner.
+ro_tenfold takes its place: RO 73.6 um long for 7.36 (130 ohm for 15), a
+slip of the decimal point. CI of 02f3182, the fault's log: S21 at 5.5 GHz
+on the transistors 10.350, 6.972 and 13.089 dB at tt, slow and fast; the
+model with the parameters made in the same run 10.348, 6.989 and 13.083
+dB; row model_gain (at least 12 dB) fails at tt and slow. The clean run:
+s21_err_db and shipped_s21_err_db 0.0007, 0.0185 and 0.0025 dB.
+
 ## The sign-off's time
 
 ### 26. CI took 58.5 min against the drawn core's 30
@@ -391,7 +419,7 @@ faults 5 of 5; spec 2,052 s, faults 386 s. Its 33 wake runs took ~9,800
 CPU-s against ~12,000 (297 s a run against 364: under eight runs at once
 the cut was 18 %, not the 35 % of two side by side), and twotone, whose
 bench did not change, took 2,690 against 1,980 CPU-s: the same runs vary
-by a third from one CI to the next here. The issue's 30 minutes stand in
+by a third from one CI to the next here. CI's 30 minutes stood in
 signoff/pending (ci-time) with both machines' figures. Not taken: a
 28-point grid (note 26: ~12 % fewer steps, the gain 0.03..0.05 dB low);
 fewer wake runs (the box and the 20 mismatch samples are the lock's).
@@ -478,3 +506,26 @@ against 12, 9, 11.
 The planted fault no_iref_loss_pullup, patched into a copy of ed85fe2 and
 extracted, still fails iref_loss_rail with the new misuse: the rail at
 1.649 V 100 ns after iref stops (tt, 1.65 V, 85 C).
+
+### 31. CI within two cores, measured
+Run: `HOME=$(mktemp -d) CI=true taskset -c 0,1 /usr/bin/time -v bash
+.ci/run` on clean clones of 02f3182 (this tree) and of 365ea98 (the tree
+before notes 28 and 29), each with ../shared beside it, side by side on
+cores 0-1 and 2-3 of one 8-core machine, 2026-12-24.
+Result: 365ea98 took 42.8 min and 5,063 CPU-s (user 5,011.6 + sys 51.1);
+02f3182 took 20.3 min and 2,382 CPU-s (user 2,347.1 + sys 35.1). Both:
+SIGNOFF PASS for the core and the macro; spec 40 of 40 against 42 of 42
+(the model's two new rows), faults 5 of 5 against 6 of 6 on the macro and
+0 against 1 on the core, zin tests 4 passed, 0 failed. The budget, half
+of the older tree's CPU for the macro's configuration with its faults
+(2,532 CPU-s here) and the whole of CI within 30 min on two cores, is
+met: the macro's spec step took 1,065 s of wall time on the two cores
+(4,629 s of runs against 2,125 s, below) and its faults 100 s (190 s).
+CPU by bench, the sum of its runs' times (each run holds one core; from
+the run folders' file times), 365ea98 against 02f3182: wake 33 runs
+2,941 s against 1,583 s (89 s against 48 s a run); twotone 33 runs 720
+against 283 s; englitch 6 runs 471 against 146 s; vddramp 6 runs 293
+against 38 s; misuse 6 runs 166 against 24 s; model 3 runs 4 against
+14 s (it now makes its parameters); sparams, noise and off 34 against
+34 s. The slower machine of note 27 (about 2.2 times) would take about
+45 min for 02f3182 on two cores.
