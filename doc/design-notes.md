@@ -4,7 +4,7 @@ One short note per design failure met on the way, with its cause and fix.
 Each figure names the run that made it. "Scratch" runs are ngspice decks of
 the development folders, outside the repository, with the kit's models at
 the named corner; "box runs" are `signoff sim signoff/liawake.toml BENCH
---corner C --samples 0` of this commit (doc/review.md lists them).
+--corner C --samples 0` of this commit (doc/design_review.rst lists them).
 
 ## Signal path
 
