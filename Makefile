@@ -19,7 +19,7 @@ VDD  ?= $(call corner_key,vdd)
 TEMP ?= $(call corner_key,temp)
 SIM   = signoff sim $(CONFIG) $(1) --corner $(CORNER) --at vdd=$(VDD) --at temp=$(TEMP) --samples 0
 
-.PHONY: sparams noise twotone wake check corner-known core gds extracted png kit-known readme-table zin-tests datasheet model-params model model-tools
+.PHONY: sparams noise twotone wake check corner-known core gds extracted png kit-known readme-table zin-tests band-tests energy-tests datasheet model-params model model-tools
 
 corner-known:
 	@if [ -z "$(filter $(CORNER),$(corners))" ]; then \
@@ -75,11 +75,14 @@ model-params: model-tools extracted
 model: corner-known model-tools extracted
 	$(call SIM,model)
 
-# the test command: draw the core, run the model's Zin tests, sign off the
-# core (drc, lvs, pex and its block rows), then the whole macro (its last
-# line is the verdict), then the open list
+# the test command: draw the core, run the model's Zin tests and the
+# benches' band and wake energy tests, sign off the core (drc, lvs, pex and
+# its block rows), then the whole macro (its last line is the verdict), then
+# the open list
 check: extracted
 	@status=0; $(MAKE) --no-print-directory zin-tests || status=$$?; \
+	 $(MAKE) --no-print-directory band-tests || status=$$?; \
+	 $(MAKE) --no-print-directory energy-tests || status=$$?; \
 	 signoff run signoff/core.toml || status=$$?; \
 	 signoff run $(CONFIG) || status=$$?; \
 	 echo "--- signoff/pending: what is not met or not built yet ---"; \
@@ -94,6 +97,20 @@ zin-tests:
 	  { echo "make: iverilog and vvp (Icarus Verilog) are not on PATH; the Zin tests need them" >&2; exit 2; }
 	python3 tests/model/zin_tests.py
 	python3 tests/model/case_file_tests.py
+
+# The benches' measuring fragments on known inputs, each case with its answer
+# worked by hand (tests/decks/deck_tests.py); each prints "NAME tests: N
+# passed, M failed". band: benches/band.inc (the sparams bench's band
+# figures) on known sweeps, and garbled ones that must print no figure.
+# energy: benches/wake_energy.inc (the wake bench's wake energy) on pwl
+# supply currents of known charge.
+band-tests:
+	@command -v ngspice >/dev/null 2>&1 || { echo "make: ngspice is not on PATH; the band tests need it" >&2; exit 2; }
+	python3 tests/decks/deck_tests.py band tests/decks/band.sp
+
+energy-tests:
+	@command -v ngspice >/dev/null 2>&1 || { echo "make: ngspice is not on PATH; the wake energy tests need it" >&2; exit 2; }
+	python3 tests/decks/deck_tests.py "wake energy" tests/decks/wake_energy.sp
 
 # The drawn core: one KLayout script writes both cells' GDS (never committed)
 KLAYOUT_PATH_KIT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout

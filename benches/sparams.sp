@@ -1,8 +1,9 @@
 * sparams: S-parameters of lna_top, 50 ohm ports, 0.5 to 20 GHz
-* The band figures are taken from 3 to 8 GHz and the stability figures
-* (Rollett K, Edwards-Sinsky mu) over the whole sweep; lna.s2p is left in
-* the run folder. An ac run from port 1 adds stage 1's gain to cd and the
-* input resistance of stage 2 at 3 GHz.
+* The band figures are taken from 3 to 8 GHz by band.inc, which adds S21's
+* ripple there and its highest from 0.5 to 2.4 GHz against the band; the
+* stability figures (Rollett K, Edwards-Sinsky mu) over the whole sweep.
+* lna.s2p is left in the run folder. An ac run from port 1 adds stage 1's
+* gain to cd and the input resistance of stage 2 at 3 GHz.
 .include ip/lna_top.sp
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
@@ -45,7 +46,6 @@ let m4sat = @n.x1.xout.xm4.nsg13_hv_nmos[vdss]
 let m4mar = m4vds - m4sat
 echo "m4_vds_v = $&m4vds"
 echo "m4_vds_margin_v = $&m4mar"
-* 0.1 GHz steps: index 25 is 3 GHz, 50 is 5.5 GHz, 75 is 8 GHz
 sp lin 196 0.5e9 20e9 0
 let Rbase = 50
 wrs2p lna.s2p
@@ -58,23 +58,14 @@ let rzin = real(zin)
 let dd = s_1_1*s_2_2 - s_1_2*s_2_1
 let k = (1 - mag(s_1_1)^2 - mag(s_2_2)^2 + mag(dd)^2)/(2*mag(s_1_2*s_2_1))
 let mu = (1 - mag(s_1_1)^2)/(mag(s_2_2 - dd*conj(s_1_1)) + mag(s_1_2*s_2_1))
-let b21 = s21[25,75]
-let b11 = s11[25,75]
-let b22 = s22[25,75]
+.include band.inc
+* 0.1 GHz steps: index 25 is 3 GHz, 50 is 5.5 GHz, 75 is 8 GHz
 let b12 = s12[25,75]
-let s21min = vecmin(b21)
-let s21max = vecmax(b21)
-let s11max = vecmax(b11)
-let s22max = vecmax(b22)
 let s12max = vecmax(b12)
 let kmin = vecmin(k)
 let mumin = vecmin(mu)
 let rzmin = vecmin(rzin)
 let s21mid = s21[50]
-echo "s21_min_db = $&s21min"
-echo "s21_max_db = $&s21max"
-echo "s11_max_db = $&s11max"
-echo "s22_max_db = $&s22max"
 echo "s12_max_db = $&s12max"
 echo "s21_5p5_db = $&s21mid"
 echo "k_min = $&kmin"

@@ -13,7 +13,9 @@
 * It is printed only when the final gain is 12 dB or more, each edge left the
 * band, each on period's last two 50 ns windows agree within 0.1 dB and each
 * ends within 1 dB of the final gain; otherwise a line says why. VCE is
-* taken on every HBT over both runs.
+* taken on every HBT over both runs. wake1_energy_pj and wake2_energy_pj
+* are the energy each wake draws from vdd above the settled supply current
+* (wake_energy.inc).
 .include ip/lna_top.sp
 .option klu
 * the steps are the grid, so the Newton tolerance sets only the iterations a
@@ -161,6 +163,8 @@ echo "vce_q1r_v = $&vq1r"
 echo "vce_q2r_v = $&vq2r"
 set s_t50a = "$&t50a"
 set s_t50b = "$&t50b"
+let vsup = v(vdd)[0]
+set s_vsup = "$&vsup"
 linearize v(src) v(rfout) i(vdd)
 let fdb = $s_fdb
 let refset = $s_refset
@@ -198,6 +202,17 @@ if iout[length(iout)-1] lt 0.5
 else
   echo "idd_settle_ns withheld: the supply current is not within 1 % at the end of the first on period"
 end
+
+* each wake's energy above the settled current, to where the current settles
+let energy_vdd = $s_vsup
+let energy_from = t50a
+let energy_to = 260n
+set energy_name = wake1_energy_pj
+.include wake_energy.inc
+let energy_from = t50b
+let energy_to = 610n
+set energy_name = wake2_energy_pj
+.include wake_energy.inc
 
 * wake.dat for the model's fit and the datasheet: the end of each window,
 * its gain and its mean supply current, every 0.2 ns
