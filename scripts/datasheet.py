@@ -28,7 +28,7 @@ CONFIG = Path("signoff/liawake.toml")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 LINE = re.compile(r"\s*(?:(?:const|[a-z]+\d+)\.)?([A-Za-z_]\w*)\s*=\s*(\S*)(.*)")
 # the unit a figure's name ends in; below, the few that name none (meas results in SI, ratios)
-SUFFIX = {"db": "dB", "dbm": "dBm", "ns": "ns", "ua": "uA", "ma": "mA", "mw": "mW", "v": "V", "ohm": "ohm", "ps": "ps", "ghz": "GHz"}
+SUFFIX = {"db": "dB", "dbm": "dBm", "ns": "ns", "ua": "uA", "ma": "mA", "mw": "mW", "v": "V", "ohm": "ohm", "ps": "ps", "ghz": "GHz", "pj": "pJ"}
 NAMED = {"t50a": "s", "t50b": "s", "ivdd": "A", "irefm": "A", "ic1avg": "A", "ic2avg": "A", "ic3avg": "A", "ioff": "A",
          "ioff0": "A", "m_ic1on": "mA", "m_vswon": "V", "m_vsw300": "V", "m_sw": "V", "k_min": "1", "mu_min": "1",
          "im3_slope": "dB/dB", "im3_slope_low": "dB/dB", "im3_slope_high": "dB/dB", "points_ref": "count"}
@@ -279,7 +279,8 @@ class Sheet:
                "(0.5 to 20 GHz, 50 ohm), named s2p.NAME: figures the specification does not bound but an integrator needs. Flatness is the highest "
                "less the lowest S21 from 3 to 8 GHz; group delay is -d(phase of S21)/d(omega), from the unwrapped phase; out-of-band "
                "gain is the highest S21 below 3 GHz and above 8 GHz. K and mu are recomputed from each file and held against the "
-               "bench's printed k_min and mu_min, and S21 at 5.5 GHz against its s21_5p5_db (they must agree within 0.2 %).", "")
+               "bench's printed k_min and mu_min, S21 at 5.5 GHz against its s21_5p5_db, and the flatness against its s21_ripple_db "
+               "(they must agree within 0.2 %).", "")
         dirs = {p: d for p, d in self.run.dirs.get("sparams", {}).items() if p[3] is None}
         computed = {}
         for p, d in dirs.items():
@@ -287,10 +288,10 @@ class Sheet:
                 f, sp = plots.read_s2p(d / "lna.s2p")
                 computed[p] = c = plots.sparam_figures(f, sp)
                 c["s21_5p5_db"] = float(plots.db(sp[abs(f - 5.5e9).argmin(), 1, 0]))
-                for name in ("k_min", "mu_min", "s21_5p5_db"):
-                    told = self.run.figures["sparams"][p].get(name)
+                for name, printed in (("k_min", "k_min"), ("mu_min", "mu_min"), ("s21_5p5_db", "s21_5p5_db"), ("s21_flatness_db", "s21_ripple_db")):
+                    told = self.run.figures["sparams"][p].get(printed)
                     if told is not None and abs(c[name] - told) > 2e-3 * max(1, abs(told)):
-                        raise SystemExit(f"datasheet: {d}/lna.s2p gives {name} {c[name]:.4g}, the bench printed {told:.4g}")
+                        raise SystemExit(f"datasheet: {d}/lna.s2p gives {name} {c[name]:.4g}, the bench printed {printed} {told:.4g}")
         if not self.need(computed, "the sparams bench's Touchstone files"):
             return
         typ = computed.get(self.run.own("tt"), {})
@@ -312,12 +313,17 @@ class Sheet:
                "| figure | printed as | unit | min | typ | max | over | limit (row) |", "|---|---|---|---|---|---|---|---|")
         for text, bench, name in (("S21 at 5.5 GHz", "sparams", "s21_5p5_db"), ("S21, lowest from 3 to 8 GHz", "sparams", "s21_min_db"),
                                   ("S21, highest from 3 to 8 GHz", "sparams", "s21_max_db"), ("S11, highest from 3 to 8 GHz", "sparams", "s11_max_db"),
-                                  ("S22, highest from 3 to 8 GHz", "sparams", "s22_max_db"), ("noise figure at 5.5 GHz", "noise", "nf_5p5_db"),
+                                  ("S22, highest from 3 to 8 GHz", "sparams", "s22_max_db"),
+                                  ("S21, highest less lowest from 3 to 8 GHz", "sparams", "s21_ripple_db"),
+                                  ("S21, highest from 0.5 to 2.4 GHz less lowest from 3 to 8 GHz", "sparams", "s21_below_db"),
+                                  ("Q2's collector current", "sparams", "ic2_ma"), ("noise figure at 5.5 GHz", "noise", "nf_5p5_db"),
                                   ("noise figure, highest from 3 to 8 GHz", "noise", "nf_max_db"), ("input IP3, tones at 5.4 and 5.6 GHz", "twotone", "iip3_dbm"),
                                   ("supply power, enabled: vdd x (supply current + iref)", "wake", "power_mw"),
                                   ("off current, en low, iref on", "off", "off_ua"), ("off current, en low, iref stopped", "off", "off_iref0_ua"),
                                   ("wake: en edge to gain within 1 dB of final", "wake", "wake_ns"),
-                                  ("supply current settled within 1 % after en", "wake", "idd_settle_ns")):
+                                  ("supply current settled within 1 % after en", "wake", "idd_settle_ns"),
+                                  ("energy above the settled supply current, first wake", "wake", "wake1_energy_pj"),
+                                  ("energy above the settled supply current, wake after 100 ns of sleep", "wake", "wake2_energy_pj")):
             box = {p: v[name] for p, v in self.run.box(bench).items() if name in v}
             if self.need(box, f"{bench}.{name}"):
                 self.w(f"| {text} | {bench}.{name} | {unit_of(name)} | {fmt(min(box.values()))} | {fmt(box.get(self.run.own('tt')))} | "

@@ -107,7 +107,7 @@ def make_all(sheet, out, label):
     if files:
         fig, axes = plt.subplots(2, 2, figsize=(8, 5.5), sharex=True)
         panels = [("S11 (dB)", lambda s: db(s[:, 0, 0]), -6), ("S21 (dB)", lambda s: db(s[:, 1, 0]), 12),
-                  ("S22 (dB)", lambda s: db(s[:, 1, 1]), None), ("mu (Edwards-Sinsky)", lambda s: stability(s)[1], 1)]
+                  ("S22 (dB)", lambda s: db(s[:, 1, 1]), -10), ("mu (Edwards-Sinsky)", lambda s: stability(s)[1], 1)]
         for corner, path in files.items():
             f, s = read_s2p(path)
             for ax, (name, get, _) in zip(axes.flat, panels):
@@ -124,7 +124,8 @@ def make_all(sheet, out, label):
         axes[0, 0].legend(fontsize=7)
         fig.tight_layout(rect=(0, 0.02, 1, 1))
         save(fig, "datasheet_sparams.png", "S11, S21, S22 and mu from 0.5 to 20 GHz, each corner at its own supply and temperature, "
-             "from the sparams bench's lna.s2p (band 3 to 8 GHz shaded; dotted: the rows' limits S11 <= -6 dB, S21 >= 12 dB, mu >= 1)")
+             "from the sparams bench's lna.s2p (band 3 to 8 GHz shaded; dotted: the rows' limits S11 <= -6 dB, S21 >= 12 dB, S22 <= -10 dB, "
+             "mu >= 1)")
 
     files = own_runs("noise", "nf.dat")
     if files:

@@ -189,10 +189,10 @@ make check       # the whole sign-off, then the open list (CI runs this)
 
 | command | what it does |
 |---|---|
-| `make sparams CORNER=slow TEMP=85` | S11, S21, S22, Rollett K and mu from 0.5 to 20 GHz; leaves `build/lna_<corner>_<vdd>V_<temp>C.s2p` |
+| `make sparams CORNER=slow TEMP=85` | S11, S21, S22, Rollett K and mu from 0.5 to 20 GHz, with S21's ripple in the band and its highest from 0.5 to 2.4 GHz against the band; leaves `build/lna_<corner>_<vdd>V_<temp>C.s2p` |
 | `make noise CORNER=fast` | NF from `.noise`, 3 to 8 GHz |
 | `make twotone` | IIP3 with tones at 5.4 and 5.6 GHz |
-| `make wake` | wake time, gain, power and VCE (wake), and the off current (off) |
+| `make wake` | wake time, gain, power, VCE and each wake's energy above the settled supply current (wake), and the off current (off) |
 | `make gds` | draws the core: build/gds/lna_input.gds, lna_bias.gds (never committed) |
 | `make extracted` | draws, extracts both cells (`signoff extract`) and merges lna_bias's MOS fingers (layout/merge_fingers.py, design note 20) |
 | `make core CORNER=slow` | draws, runs signoff/core.toml (drc, lvs, pex, the block rows), then the sparams bench on the extracted netlists at that corner |
@@ -201,7 +201,9 @@ make check       # the whole sign-off, then the open list (CI runs this)
 | `make model CORNER=slow` | the model bench: the model's parameters made at that corner from the schematic blocks and the extracted wiring, the model with them against the transistors (s21_err_db, row model_s21), and the model with the committed parameters (shipped_s21_err_db, row model_shipped) |
 | `make datasheet RUN=build/signoff/liawake` | doc/datasheet.md and its plots from one `signoff run` (scripts/datasheet.py, in a venv it makes: build/venv, matplotlib from PyPI) |
 | `make zin-tests` | the model's Zin tests (tests/model/zin_tests.py) on the four hand-worked cases of tests/cases/zin.toml; prints "zin tests: N passed, M failed"; then tests/model/case_file_tests.py, which wants a missing or garbled case file to fail |
-| `make check` | draws and extracts, the Zin tests, the core's sign-off, the macro's whole sign-off, then signoff/pending |
+| `make band-tests` | benches/band.inc (the sparams bench's band figures) on the known sweeps of tests/decks/band.sp, garbled ones included, which must print no figure; prints "band tests: N passed, M failed" |
+| `make energy-tests` | benches/wake_energy.inc (the wake bench's wake energy) on the pwl supply currents of known charge of tests/decks/wake_energy.sp; prints "wake energy tests: N passed, M failed" |
+| `make check` | draws and extracts, the Zin tests, the band and wake energy tests, the core's sign-off, the macro's whole sign-off, then signoff/pending |
 
 CORNER is tt, slow or fast (an unknown one stops with the list); VDD and
 TEMP default to that corner's own supply and temperature (tt: 1.5 V, 27 C;
@@ -225,7 +227,9 @@ with an error that names it.
   modelparams (the devices' small-signal quantities for the model) and the
   command bench model (model.sh with model_tb.sv: the model against the
   transistors); benches/hbts.inc lists the HBTs' pins and currents for all
-  of them.
+  of them. benches/band.inc takes the band figures from a sweep by
+  frequency, and benches/wake_energy.inc a wake's energy from the supply
+  current; any deck can include them.
 - signoff/liawake.toml: the configuration; signoff/liawake.limits.toml is
   the lock's equal copy; signoff/core.toml: the drawn core;
   signoff/pending is the open list.
@@ -235,6 +239,10 @@ with an error that names it.
 - tests/cases/zin.toml: the Zin tests' hand-worked cases;
   tests/model/zin_tests.py runs them, tests/model/case_file_tests.py
   checks that a missing or garbled case file fails.
+- tests/decks/: band.sp and wake_energy.sp feed known inputs, each case
+  with its hand-worked answer, through the two fragments;
+  tests/decks/deck_tests.py runs a deck and holds what it prints against
+  the answers.
 - doc/datasheet.md: the datasheet, generated from a CI run by `make
   datasheet`, with its plots (doc/datasheet_*.png).
 - doc/design-notes.md: each design failure met, with cause and fix;
