@@ -26,8 +26,8 @@ if energy_out[energy_end] gt 0.5
   echo "$energy_name withheld: the supply current is not within 1 % of its settled value at the end of the on period"
 else
   let energy_pj = 0
-  let energy_last = vecmax(energy_out*vector(length(energy_x)))
-  if energy_last gt 0.5
+  if vecmax(energy_out) gt 0.5
+    let energy_last = vecmax(energy_out*vector(length(energy_x)))
     let energy_x = energy_x[0 , energy_last]
     let energy_pj = 1e12*energy_vdd*dt*mean((energy_x gt 0)*energy_x)*length(energy_x)
   end
