@@ -130,7 +130,7 @@ end
 * RE1 is Q1's 16 ballasts, lumped like Q1: in parallel, end caps summed
 set rnames = ( rb1 rc1 rd rb2 re2 rf rl2 rs2 rb3 ro )
 set rinst = ( x1.xin.xrb1 x1.xin.xrc1 x1.xin.xrd x1.xs2.xrb2 x1.xs2.xre2 x1.xs2.xrf x1.xs2.xrl2 x1.xrs2 x1.xout.xrb3 x1.xout.xro )
-set rmods = ( res_rppd rmod_rsil rmod_rsil res_rppd rmod_rsil rmod_rsil rmod_rsil rmod_rsil res_rppd rmod_rsil )
+set rmods = ( res_rppd rmod_rsil rmod_rsil res_rppd rmod_rsil rmod_rsil rmod_rsil rmod_rsil res_rppd res_rppd )
 let k = 0
 foreach i $rinst
   let k = k + 1
@@ -168,7 +168,7 @@ echo "cw_b3_c = $&@c.x1.xout.cw_b3[capacitance]"
 echo "cw_e3_c = $&@c.x1.xout.cw_e3[capacitance]"
 *
 * coils and the emitter strap
-foreach c ls ld le2 lp
+foreach c ls ld le2 lp lo
   set i = x1.x{$c}
   let l = @l.{$i}.l1[inductance]
   let r = @r.{$i}.r1[resistance]

@@ -15,13 +15,16 @@ XQ3C vddsw b3 e3 gnd npn13G2 Nx=6
 * M4: hv NMOS sink, 8 mA; 600 um keeps it saturated at VDS ~ 0.45 V
 * (1.35 V, -40 C); mirrored from M4R in lna_bias
 XM4  e3 vb4 gnd gnd sg13_hv_nmos w=600u l=0.45u ng=60
-* RO 15 ohm: makes the output lossy at low frequency (mu >= 1 at 0.5 GHz,
-* design note 6) and S22 better in band, for 1.5 dB of gain; 10 ohm left
-* mu 1.03 at fast, 1.35 V, -40 C once stage 2's gain below the band rose
-* with its coil degeneration (design note 18)
-XRO  e3 eo gnd rsil w=4u l=7.36u
-* Cout 5 pF: 5.8 ohm at 5.5 GHz
-XCOUT eo rfout cap_cmim w=57.7u l=57.7u
+* RO 23 ohm, rppd: the output's real part at 8 GHz, 31 ohm at fast, 1.65 V,
+* -40 C against the 26 that S22 <= -10 dB needs, and the loss below the band
+* that keeps mu >= 1 (design note 6). rsil (15 ohm before) spreads +-14 % and
+* 3100 ppm/K, rppd +-10 % and 170 ppm/K, so fewer ohms cover the box; each
+* ohm costs ~0.1 dB of S21 at 8 GHz
+XRO  e3 eo gnd rppd w=20u l=1.5u
+* Cout 1.5 pF: with Lo at rfout (lna_top) a high-pass L-section that steps
+* the real part up (tt: 33 ohm at 8 GHz, 43 at 3 GHz); without Lo, 10 pF
+* needed 3 ohm more RO and kept the gain below the band
+XCOUT eo rfout cap_cmim w=31.5u l=31.5u
 * wire loads (estimated wiring capacitance)
 CW_B3 b3 gnd 10f
 CW_E3 e3 gnd 20f

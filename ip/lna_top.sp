@@ -1,7 +1,8 @@
 * lna_top: liawake-lna, a 3 to 8 GHz wideband LNA macro
 * The input stage is matched through Q1's Ccb by its Rd-Ld-Cd load, stage 2
-* is a common emitter with rsil shunt feedback, Q3 follows into 50 ohm, and
-* lna_bias wakes the whole from zero bias behind the rail header.
+* is a common emitter with rsil shunt feedback, Q3 follows into 50 ohm
+* through a high-pass match, and lna_bias wakes the whole from zero bias
+* behind the rail header.
 .subckt lna_top vdd gnd rfin rfout en iref
 XIN  rfin vb1 e1 c1 ld1 cd vddsw gnd lna_input
 XS2  cd out2 vb2 lp2 le2 vddsw gnd lna_stage2
@@ -30,4 +31,7 @@ XLP  vs2 lp2 coil l=2n
 * 1.54 V without it); 10 pF makes Lp's top an RF ground (design note 19)
 XRS2 vddsw vs2 gnd rsil w=4u l=16u
 XCS2 vs2 gnd cap_cmim w=81.6u l=81.6u
+* Lo 2 nH: the output's shunt coil, with Cout a high-pass into 50 ohm; it
+* cuts S21 from 0.5 to 2.4 GHz by ~10 dB and puts rfout at DC ground
+XLO  rfout gnd coil l=2n
 .ends lna_top

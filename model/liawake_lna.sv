@@ -239,9 +239,11 @@ module liawake_lna #(
   parameter real VB4_G       = `LIAWAKE_UNSET, // S    vb4's other loads: the M4R diode, XMP4
   parameter real VB4_C       = `LIAWAKE_UNSET, // F    their capacitance on vb4
   parameter real CW_VB4      = `LIAWAKE_UNSET, // F    vb4's wiring (extracted lna_bias)
-  parameter real RO          = `LIAWAKE_UNSET, // ohm  series output resistor, e3 to eo (rsil)
+  parameter real RO          = `LIAWAKE_UNSET, // ohm  series output resistor, e3 to eo (rppd)
   parameter real RO_CEND     = `LIAWAKE_UNSET, // F    its capacitance on each end
   parameter real COUT        = `LIAWAKE_UNSET, // F    DC block, eo to rfout (cmim)
+  parameter real LO          = `LIAWAKE_UNSET, // H    output coil Lo, rfout to gnd
+  parameter real RLO         = `LIAWAKE_UNSET, // ohm  its series R
   // ---- the switched rail: lna_switch's header XMH (PSP, drain on vddsw,
   // gate on sw_n, source and bulk on vdd) and decap, sw_n's other loads ----
   parameter real HDR_GM      = `LIAWAKE_UNSET, // S    as M4's
@@ -440,6 +442,8 @@ module liawake_lna #(
     if (RO == `LIAWAKE_UNSET) $fatal(1, "liawake_lna: parameter RO is not set");
     if (RO_CEND == `LIAWAKE_UNSET) $fatal(1, "liawake_lna: parameter RO_CEND is not set");
     if (COUT == `LIAWAKE_UNSET) $fatal(1, "liawake_lna: parameter COUT is not set");
+    if (LO == `LIAWAKE_UNSET) $fatal(1, "liawake_lna: parameter LO is not set");
+    if (RLO == `LIAWAKE_UNSET) $fatal(1, "liawake_lna: parameter RLO is not set");
     if (HDR_GM == `LIAWAKE_UNSET) $fatal(1, "liawake_lna: parameter HDR_GM is not set");
     if (HDR_GMB == `LIAWAKE_UNSET) $fatal(1, "liawake_lna: parameter HDR_GMB is not set");
     if (HDR_GDS == `LIAWAKE_UNSET) $fatal(1, "liawake_lna: parameter HDR_GDS is not set");
@@ -675,7 +679,7 @@ module liawake_lna #(
     z_add(N_LP2, N_VS2, RLP, w * LP);                     // R(Lp) + jw Lp
     y_add(N_VS2, N_VDDSW, 1.0 / RS2, 0.0);                // stage 2's feed RS2
     y_add(N_VS2, 0, 0.0, w * CS2);                        // and its CS2
-    // -- stage 3: Cc3, the follower Q3 (collector on vddsw), M4, RO, Cout
+    // -- stage 3: Cc3, the follower Q3 (collector on vddsw), M4, RO, Cout, Lo
     y_add(N_OUT2, N_B3, 0.0, w * CC3);                    // Cc3
     y_add(N_B3, N_VDDSW, 1.0 / RB3, 0.0);                 // RB3 from vddsw
     y_add(N_B3, 0, 0.0, w * (RB3_CEND + CW_B3));
@@ -692,6 +696,7 @@ module liawake_lna #(
     y_add(N_E3, N_EO, 1.0 / RO, 0.0);                     // RO
     y_add(N_EO, 0, 0.0, w * RO_CEND);
     y_add(N_EO, N_RFOUT, 0.0, w * COUT);                  // Cout
+    z_add(N_RFOUT, 0, RLO, w * LO);                       // R(Lo) + jw Lo
     y_add(N_RFOUT, 0, 1.0 / Z0, 0.0);                     // the 50 ohm load
     // -- the switched rail: decap, the header to vdd, its gate sw_n
     y_add(N_VDDSW, 0, 0.0, w * (CR + VDDSW_C));

@@ -50,6 +50,7 @@ FROM_BENCH = {
     "LP": "lp_l", "RLP": "lp_r", "RS2": "rs2_r", "CS2": "cs2_c", "CW_OUT2": "cw_o2_c",
     "CC3": "cc3_c", "RB3": "rb3_r", "RB3_CEND": "rb3_cend", "CW_B3": "cw_b3_c", "CW_E3": "cw_e3_c",
     "VB4_G": "vb4_g", "VB4_C": "vb4_c", "RO": "ro_r", "RO_CEND": "ro_cend", "COUT": "cout_c",
+    "LO": "lo_l", "RLO": "lo_r",
 }
 HBT = ["GM", "GO", "GPI", "GMU", "CBE", "CBEX", "CBC", "CBCX", "CBEP", "CBCP", "CBEO", "CBCO",
        "RBX", "RBI", "RE", "RCX", "RCI", "RBP", "RS", "RSUB", "CSUB"]
