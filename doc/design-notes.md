@@ -529,3 +529,78 @@ against 38 s; misuse 6 runs 166 against 24 s; model 3 runs 4 against
 14 s (it now makes its parameters); sparams, noise and off 34 against
 34 s. The slower machine of note 27 (about 2.2 times) would take about
 45 min for 02f3182 on two cores.
+
+### Output match: a longer rsil RO spread past the window
+Run: `signoff sim signoff/liawake.toml sparams --corner C --at vdd=V --at
+temp=T --samples 0 -j 1` on 8023b91 with RO as rsil 4 x 15.9 um (30 ohm),
+Cout 1.5 pF and Lo 2 nH at rfout: S22 -11.93 dB at fast, 1.65 V, -40 C but
+-8.37 dB at slow, 1.35 V, 85 C (3 GHz, Zout 30 + j25 ohm); S21 at 8 GHz,
+tt, 14.31 dB against 16.03 dB before.
+Cause: rsil moves 14 % with the corner and 3100 ppm/K, so 15 ohm of RO is
+10.3 ohm at fast, -40 C and 20.3 ohm at slow, 85 C, where the follower's own
+part is 4.2 and 7.9 ohm (Zout at 3 GHz of the same runs on 8023b91 less RO).
+Covering the low end in rsil puts the high end out of the 26 to 96 ohm
+window and costs more S21 at tt than the window needs.
+Fix: RO in rppd (10 %, 170 ppm/K), below.
+
+### Output match: a back termination alone cost more and kept the low band
+Run: as above with RO rppd 20 x 1.6 um (24.3 ohm) and 20 x 1.73 um (26
+ohm), Cout 10 pF, no coil: S22 -9.99 and -10.71 dB at fast, 1.65 V, -40 C
+(3 GHz); with 26 ohm, S21 at tt 22.26, 17.48 and 14.81 dB at 3, 5.5 and
+8 GHz, the highest S21 from 0.5 to 2.4 GHz 32.09 dB (31.57 before) and S11
+-9.75 dB at fast, 1.35 V, -40 C (-9.84 before).
+Cause: ohms alone raise the real part, and every ohm costs about 0.1 dB of
+S21 at 8 GHz while nothing cuts the gain below the band.
+Fix: a shunt coil at rfout with a smaller Cout, below.
+
+### Output match: Cout 1.2 pF or Lo under 2 nH turned 3 GHz inductive
+Run: as above with RO rppd 20 x 1.3 to 1.5 um, Cout 1.2 to 1.35 pF and Lo
+1.5 to 2 nH (ten variants at fast, 1.65 V, -40 C, slow, 1.35 V, 85 C and
+tt): S22 -6.5 to -10.6 dB, worst at 3 GHz (Zout up to 51 + j35 ohm), for
+0.2 to 0.4 dB more S21 at 8 GHz than the design below.
+Cause: a smaller Cout or Lo moves the L-section's step-up toward 3 GHz,
+where Lo's susceptance then outweighs Cout's and the output turns
+inductive.
+
+### Output match: RO 23 ohm rppd, Cout 1.5 pF and Lo 2 nH
+The follower feeds 50 ohm through RO (rppd 20 x 1.5 um, 22.99 ohm at tt)
+and Cout (1.5 pF), and Lo (2 nH, the lumped coil, 6.9 ohm) shunts rfout to
+ground in lna_top. Cout and Lo form a high-pass L-section that steps the
+real part up: at tt Zout is 43 + j19 ohm at 3 GHz and 33 - j1 ohm at 8 GHz,
+and 31 - j5 ohm at 8 GHz at fast, 1.65 V, -40 C. Q3's current is unchanged.
+Runs: `signoff sim signoff/liawake.toml sparams --corner C --samples 0 -j
+2` for tt, slow and fast (each corner's box) and the tt point, on 3ae871d,
+against the same on 8023b91.
+
+| figure (sparams) | 8023b91 | 3ae871d |
+|---|---|---|
+| S22, highest from 3 to 8 GHz, over the box | -4.95 dB (fast, 1.65 V, -40 C) | -11.92 dB (slow, 1.35 V, 85 C, 3 GHz) |
+| S22 at fast, 1.65 V, -40 C | -4.95 dB | -12.15 dB (8 GHz) |
+| S21 at tt at 3, 5.5 and 8 GHz | 23.45, 18.70, 16.03 dB | 21.50, 17.78, 15.12 dB |
+| highest S21 from 0.5 to 2.4 GHz, tt | 31.57 dB | 21.89 dB |
+| S21 tilt from 3 to 8 GHz, tt | 7.42 dB | 6.37 dB |
+| lowest S21 from 3 to 8 GHz, slow, 1.35 V, 85 C | 12.82 dB | 12.21 dB |
+| mu_min over the box | 1.080 | 1.334 |
+| S11, highest from 3 to 8 GHz, over the box | -9.84 dB | -9.98 dB (fast, 1.65 V, -40 C) |
+
+S21 costs 0.91 dB at 8 GHz, 0.92 dB at 5.5 GHz and 1.95 dB at 3 GHz at tt,
+and 9.7 dB below the band. The lowest S21 at slow, 1.35 V, 85 C meets the
+locked 12 dB but is 0.29 dB under the 12.5 dB kept for drawing the rest of
+the macro, which the equaliser's gain at the top must return. RO 21.7 ohm
+(20 x 1.4 um) with Lo 2.5 nH gives 0.19 dB of it back for a worst S22 of
+-11.04 dB (fast, 1.65 V, -40 C, 8 GHz), leaving less for the drawn output's
+wiring.
+Twotone (`signoff sim signoff/liawake.toml twotone --corner C --at vdd=V
+--at temp=T --samples 0 -j 1`), 8023b91 against 3ae871d: iip3_dbm -8.96
+against -9.20 dBm at slow, 1.35 V, 85 C (0.24 dB of the margin spent; the
+fundamental fell 0.70 dB and the third-order products 0.5 dB less, the cause
+not isolated) and -7.75 against -8.11 dBm at fast, 1.65 V, -40 C; vce_max_v
+0.953 against 0.950 V and 1.425 against 1.425 V. Noise at slow, 1.35 V,
+85 C: nf_max_db 4.035 against 4.056 dB. Wake at tt: power_mw 28.93,
+wake_ns 45.06.
+The model carries Lo (LO, RLO) and RO as rppd in modelparams; `make
+model-params` remade its parameters (model against sparams at 5.5 GHz
+within 0.02 dB at the three corners' points), and the planted fault
+ro_tenfold now patches the rppd (15 um for 1.5 um, about 199 ohm): S21 at
+5.5 GHz falls 11.4 to 11.9 dB, and the model bench at tt misses
+model_gain at 6.10 dB. rfout is at DC ground through Lo.
