@@ -537,8 +537,9 @@ Cout 1.5 pF and Lo 2 nH at rfout: S22 -11.93 dB at fast, 1.65 V, -40 C but
 -8.37 dB at slow, 1.35 V, 85 C (3 GHz, Zout 30 + j25 ohm); S21 at 8 GHz,
 tt, 14.31 dB against 16.03 dB before.
 Cause: rsil moves 14 % with the corner and 3100 ppm/K, so 15 ohm of RO is
-10.3 ohm at fast, -40 C and 20.3 ohm at slow, 85 C, where the follower's own
-part is 4.2 and 7.9 ohm (Zout at 3 GHz of the same runs on 8023b91 less RO).
+10.5 ohm at fast, 1.65 V, -40 C and 19.9 ohm at slow, 1.35 V, 85 C (RO in
+8023b91's model parameters), where the follower's own part is 4.0 and 8.3
+ohm (the real part of Zout at 3 GHz of the same runs on 8023b91, less RO).
 Covering the low end in rsil puts the high end out of the 26 to 96 ohm
 window and costs more S21 at tt than the window needs.
 Fix: RO in rppd (10 %, 170 ppm/K), below.
