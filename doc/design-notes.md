@@ -557,8 +557,8 @@ Fix: a shunt coil at rfout with a smaller Cout, below.
 ### Output match: Cout 1.2 pF or Lo under 2 nH turned 3 GHz inductive
 Run: as above with RO rppd 20 x 1.3 to 1.5 um, Cout 1.2 to 1.35 pF and Lo
 1.5 to 2 nH (ten variants at fast, 1.65 V, -40 C, slow, 1.35 V, 85 C and
-tt): S22 -6.5 to -10.6 dB, worst at 3 GHz (Zout up to 51 + j35 ohm), for
-0.2 to 0.4 dB more S21 at 8 GHz than the design below.
+tt): worst S22 -6.5 to -9.8 dB, at 3 GHz (Zout up to 51 + j35 ohm), for
+at most 0.37 dB more S21 at 8 GHz than the design below.
 Cause: a smaller Cout or Lo moves the L-section's step-up toward 3 GHz,
 where Lo's susceptance then outweighs Cout's and the output turns
 inductive.
@@ -594,8 +594,8 @@ wiring.
 Twotone (`signoff sim signoff/liawake.toml twotone --corner C --at vdd=V
 --at temp=T --samples 0 -j 1`), 8023b91 against 3ae871d: iip3_dbm -8.96
 against -9.20 dBm at slow, 1.35 V, 85 C (0.24 dB of the margin spent; the
-fundamental fell 0.70 dB and the third-order products 0.5 dB less, the cause
-not isolated) and -7.75 against -8.11 dBm at fast, 1.65 V, -40 C; vce_max_v
+fundamental fell 0.71 dB while the lower third-order product rose 0.54 dB
+and the upper fell 0.21 dB, the cause not isolated) and -7.75 against -8.11 dBm at fast, 1.65 V, -40 C; vce_max_v
 0.953 against 0.950 V and 1.425 against 1.425 V. Noise at slow, 1.35 V,
 85 C: nf_max_db 4.035 against 4.056 dB. Wake at tt: power_mw 28.93,
 wake_ns 45.06.
