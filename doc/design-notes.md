@@ -570,8 +570,10 @@ ground in lna_top. Cout and Lo form a high-pass L-section that steps the
 real part up: at tt Zout is 43 + j19 ohm at 3 GHz and 33 - j1 ohm at 8 GHz,
 and 31 - j5 ohm at 8 GHz at fast, 1.65 V, -40 C. Q3's current is unchanged.
 Runs: `signoff sim signoff/liawake.toml sparams --corner C --samples 0 -j
-2` for tt, slow and fast (each corner's box) and the tt point, on 3ae871d,
-against the same on 8023b91.
+2` for tt, slow and fast (each corner's box and the tt point) on 3ae871d;
+on 8023b91 the same bench at fast, 1.35 and 1.65 V, -40 C, slow, 1.35 and
+1.65 V, 85 C, tt, 1.35 V, -40 C and tt's own point, whose worst figures are
+those that signoff/pending gives for the CI run of 02f3182.
 
 | figure (sparams) | 8023b91 | 3ae871d |
 |---|---|---|
@@ -595,10 +597,11 @@ Twotone (`signoff sim signoff/liawake.toml twotone --corner C --at vdd=V
 --at temp=T --samples 0 -j 1`), 8023b91 against 3ae871d: iip3_dbm -8.96
 against -9.20 dBm at slow, 1.35 V, 85 C (0.24 dB of the margin spent; the
 fundamental fell 0.71 dB while the lower third-order product rose 0.54 dB
-and the upper fell 0.21 dB, the cause not isolated) and -7.75 against -8.11 dBm at fast, 1.65 V, -40 C; vce_max_v
-0.953 against 0.950 V and 1.425 against 1.425 V. Noise at slow, 1.35 V,
-85 C: nf_max_db 4.035 against 4.056 dB. Wake at tt: power_mw 28.93,
-wake_ns 45.06.
+and the upper fell 0.21 dB, the cause not isolated) and -7.75 against
+-8.11 dBm at fast, 1.65 V, -40 C; vce_max_v 0.953 against 0.950 V and 1.425
+against 1.425 V. Noise (`noise`, same form) at slow, 1.35 V, 85 C:
+nf_max_db 4.035 against 4.056 dB. Wake (`wake`, same form) at tt on
+3ae871d: power_mw 28.93, wake_ns 45.06.
 The model carries Lo (LO, RLO) and RO as rppd in modelparams; `make
 model-params` remade its parameters (model against sparams at 5.5 GHz
 within 0.02 dB at the three corners' points), and the planted fault
