@@ -572,8 +572,8 @@ and 31 - j5 ohm at 8 GHz at fast, 1.65 V, -40 C. Q3's current is unchanged.
 Runs: `signoff sim signoff/liawake.toml sparams --corner C --samples 0 -j
 2` for tt, slow and fast (each corner's box and the tt point) on 3ae871d;
 on 8023b91 the same bench at fast, 1.35 and 1.65 V, -40 C, slow, 1.35 and
-1.65 V, 85 C, tt, 1.35 V, -40 C and tt's own point, whose worst figures are
-those that signoff/pending gives for the CI run of 02f3182.
+1.65 V, 85 C, tt, 1.35 V, -40 C and tt's own point, whose worst S11 and mu
+equal those that signoff/pending gives for the CI run of 02f3182.
 
 | figure (sparams) | 8023b91 | 3ae871d |
 |---|---|---|
