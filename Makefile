@@ -19,7 +19,7 @@ VDD  ?= $(call corner_key,vdd)
 TEMP ?= $(call corner_key,temp)
 SIM   = signoff sim $(CONFIG) $(1) --corner $(CORNER) --at vdd=$(VDD) --at temp=$(TEMP) --samples 0
 
-.PHONY: sparams noise twotone wake check corner-known core gds extracted png kit-known readme-table zin-tests datasheet model-params model model-tools
+.PHONY: sparams noise twotone wake check corner-known core gds extracted png kit-known readme-table zin-tests datasheet model-params model model-tools crossings
 
 corner-known:
 	@if [ -z "$(filter $(CORNER),$(corners))" ]; then \
@@ -74,6 +74,14 @@ model-params: model-tools extracted
 # (shipped_s21_err_db, row model_shipped)
 model: corner-known model-tools extracted
 	$(call SIM,model)
+
+# The crossings, outside CI: each block's shortest bench with the passives
+# against the transistors (slow MOS and HBT with bcs resistors and
+# capacitors, fast with wcs), and the drawn core's block rows over the box
+# at slow and fast too (scripts/crossings.sh, about 5 CPU-min on one core);
+# prints signoff's tables, fails on a missed row
+crossings: extracted
+	bash scripts/crossings.sh
 
 # the test command: draw the core, run the model's Zin tests, sign off the
 # core (drc, lvs, pex and its block rows), then the whole macro (its last

@@ -201,6 +201,7 @@ make check       # the whole sign-off, then the open list (CI runs this)
 | `make model CORNER=slow` | the model bench: the model's parameters made at that corner from the schematic blocks and the extracted wiring, the model with them against the transistors (s21_err_db, row model_s21), and the model with the committed parameters (shipped_s21_err_db, row model_shipped) |
 | `make datasheet RUN=build/signoff/liawake` | doc/datasheet.md and its plots from one `signoff run` (scripts/datasheet.py, in a venv it makes: build/venv, matplotlib from PyPI) |
 | `make zin-tests` | the model's Zin tests (tests/model/zin_tests.py) on the four hand-worked cases of tests/cases/zin.toml; prints "zin tests: N passed, M failed"; then tests/model/case_file_tests.py, which wants a missing or garbled case file to fail |
+| `make crossings` | outside CI: lna_input's and lna_bias's block rows over the box at slow, fast and the two crossed corners (slow transistors with bcs resistors and capacitors, fast with wcs), and sparams and off on the macro at the crossed corners (scripts/crossings.sh); prints signoff's tables, fails on a missed row |
 | `make check` | draws and extracts, the Zin tests, the core's sign-off, the macro's whole sign-off, then signoff/pending |
 
 CORNER is tt, slow or fast (an unknown one stops with the list); VDD and
@@ -218,7 +219,7 @@ with an error that names it.
   the circuit as built with the wake envelope, behind complex-envelope
   ports); params_tt.svh, params_slow.svh, params_fast.svh, its generated
   parameters; params.py, their generator (`make model-params`).
-- scripts/: datasheet.py and plots.py, the datasheet's generator (`make datasheet`); requirements.txt pins its plotting packages.
+- scripts/: datasheet.py and plots.py, the datasheet's generator (`make datasheet`); requirements.txt pins its plotting packages; crossings.sh, the crossed corners' runs (`make crossings`).
 - benches/: plain ngspice decks: sparams, noise, twotone, wake, off, misuse,
   englitch (en pulses and drops), vddramp (vdd ramps with en high), and the
   block benches input_alone and bias_alone of signoff/core.toml;
