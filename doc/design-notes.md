@@ -529,3 +529,79 @@ against 38 s; misuse 6 runs 166 against 24 s; model 3 runs 4 against
 14 s (it now makes its parameters); sparams, noise and off 34 against
 34 s. The slower machine of note 27 (about 2.2 times) would take about
 45 min for 02f3182 on two cores.
+
+### Crossings of passives against transistors
+Run: `make crossings` (scripts/crossings.sh) on commit f8d5fad, core drawn
+and extracted, 2026-12-24, on one core: 284 s wall, 279 CPU-s. The circuit
+is that of 02f3182's CI run (no commit since has touched ip/, layout/ or
+benches/).
+The corners: signoff writes one `.lib` line a model family into each run's
+header (mos_PROCESS from cornerMOSlv.lib and cornerMOShv.lib, dio_PROCESS
+from cornerDIO.lib, res_RES, cap_CAP and hbt_HBT from cornerRES.lib,
+cornerCAP.lib and cornerHBT.lib), and a configuration's corner names res,
+cap and hbt apart from the process. The crossed corners are therefore
+signoff corners: slow_bcs (mos_ss, hbt_wcs, res_bcs, cap_bcs) and fast_wcs
+(mos_ff, hbt_bcs, res_wcs, cap_wcs). res_bcs has sheet resistances of 6.02,
+234 and 1020 ohm (rsil, rppd, rhigh) against res_wcs's 7.98, 286 and 1700;
+cap_bcs scales the MIM's capacitance by 0.9, cap_wcs by 1.1. The target
+writes the project's two configurations with these corners added under
+build/crossings/, because CI signs off every configuration in signoff/, and
+runs `signoff sim` on them, so the netlists and the judging are CI's own.
+The benches: lna_input and lna_bias are run by their block rows
+(input_alone, bias_alone) over vdd {1.35, 1.65} V x temp {-40, 85} C at
+slow, fast, slow_bcs and fast_wcs. CI runs these two rows at each corner's
+own point only, so slow and cold and fast and hot at low supply were not
+run for them. lna_stage2 and lna_output are run by sparams, the shortest
+bench that exercises them (an operating point, an S-parameter sweep and an
+ac run, about 1 s a point): rows s21, s11 and stability, and the printed
+S22, bias margins and M4's headroom. lna_switch is run by sparams (vddsw_v,
+the rail while on) and by off (the off current row, the switch's job while
+off). Both run at slow_bcs and fast_wcs over each row's own box (the
+off current at 85 C). At slow and fast these rows already run over the same
+box in CI, which therefore covers slow and cold and fast and hot at low
+supply for the macro's rows.
+
+| block | row (limit) | slow | fast | slow_bcs | fast_wcs |
+|---|---|---|---|---|---|
+| lna_input | input_s11 (<= -10 dB) | -15.51 (85 C, 1.65 V) | -14.41 (85 C, 1.35 V) | -13.40 (85 C, 1.65 V) | -16.95 (85 C, 1.65 V) |
+| lna_bias | bias_vb1_settle (<= 130 ns) | 168.35, missed (85 C, 1.65 V) | 116.50 (85 C, 1.65 V) | 140.45, missed (85 C, 1.65 V) | 142.09, missed (85 C, 1.65 V) |
+| macro | s21 (>= 12 dB) | in CI | in CI | 14.10 (85 C, 1.35 V) | 14.76 (85 C, 1.35 V) |
+| macro | s11 (<= -6 dB) | in CI | in CI | -8.95 (-40 C, 1.35 V) | -11.85 (-40 C, 1.35 V) |
+| macro | stability, mu (>= 1) | in CI | in CI | 1.087 (-40 C, 1.35 V) | 1.174 (-40 C, 1.35 V) |
+| macro | off_current (<= 2 uA) | in CI | in CI | 0.0083 (85 C, 1.65 V) | 0.0754 (85 C, 1.65 V) |
+
+Each entry is the worst of the row's points, with where it fell. In CI of
+02f3182 over tt, slow and fast the same macro rows were at worst 12.82 dB,
+-9.84 dB, 1.080 and 0.0754 uA. The printed figures without a row, worst
+over the crossed corners: S22 -5.42 dB (slow_bcs, -40 C, 1.65 V; CI up to
+-4.95 dB), the bias margins 0.357 V (margin_vb4_v, slow_bcs, 85 C, 1.35 V;
+CI 0.357 V), M4's VDS above VDSAT 0.183 V (there; CI 0.173 V) and the rail
+1.315 V at 1.35 V (slow_bcs, 85 C). The stretch row s11_stretch (-10 dB)
+is missed at all four points of slow_bcs (-9.45 to -8.95 dB). signoff's
+tables also hold the rows named "typical corner", judged at the crossed
+corner with the same limits and figures.
+Missed: lna_bias alone, vb1 within 2 mV of its final value, at 1.65 V and
+85 C at slow, slow_bcs and fast_wcs, and at slow, -40 C, 1.65 V (133.28
+ns). It is met at every 1.35 V point (at most 99.03 ns), over fast's box
+(at most 116.50 ns) and at -40 C, 1.65 V of slow_bcs and fast_wcs (108.46
+and 113.46 ns). slow's 1.65 V points belong to an existing corner, away
+from the only point where CI runs the row.
+Cause, from the run's own deck at slow, 85 C with vb1 and sw_n written out:
+while the precharge runs (leg B, every PMOS leg at 3x), vb1 sits 55 mV
+above its final value at 1.65 V against 19 mV at 1.35 V, which points to
+the PMOS legs' lack of headroom at 3x on the lower supply. Leg B lets go only as sw_n falls through
+XSNB2's threshold, and at 1.65 V the header gate slews from the higher rail
+(sw_n below 0.2 V 103.5 ns after en, against 88.2 ns at 1.35 V). vb1 is
+still 20 mV high 80 ns after en and comes within 2 mV 168 ns after en.
+The macro's gain does not wait for that tail. The wake bench at the same
+points, `signoff sim build/crossings/liawake.toml wake --corner C --at
+vdd=1.65 --at temp=85 --samples 0 -j 1` after the run above: wake_ns 43.01
+ns at slow_bcs and 75.36 ns at fast_wcs (the re-wake; limit 150), vce_max_v
+1.305 and 1.302 V; CI's wake over slow's box, 1.65 V and 85 C included,
+stayed at or below 62.92 ns. (Those runs also print the power row, missed
+at 32.25 and 34.87 mW, which bounds the typical corner alone.) The block
+row stands missed and is listed in signoff/pending; lna_bias was not
+changed here. A mend would cut the precharge's overshoot at high supply or
+release leg B earlier in sw_n's fall.
+Not run: the crossings at tt's supply and temperature, the other benches
+(noise, twotone, wake over the box) at the crossed corners, and mismatch.
