@@ -13,11 +13,11 @@ XQ2A out2 b2 e2 gnd npn13G2 Nx=4
 XQ2B out2 b2 e2 gnd npn13G2 Nx=4
 XQ2C out2 b2 e2 gnd npn13G2 Nx=4
 XQ2D out2 b2 e2 gnd npn13G2 Nx=4
-* RE2 4 ohm in series with Le2 (0.55 nH, 19 ohm at 5.5 GHz): |Ze| ~ 20
-* ohm at 5.5 GHz sets stage 2's IIP3 in volts at b2, as 12.7 ohm
-* with 0.4 nH did; that RE2 made 28 % of F - 1 at slow, 85 C, 8 GHz
-* (design notes 5 and 18)
-XRE2 e2 le2 gnd rsil w=4u l=1u
+* RE2 4.7 ohm in series with Le2 (0.35 nH, 12 ohm at 5.5 GHz): Le2 was
+* 0.55 nH until the flat band took its rise at 8 GHz (design note 37);
+* RE2 + R(Le2) stays 5.9 ohm, so RE2R in lna_bias still copies the DC
+* emitter path (design notes 5 and 18)
+XRE2 e2 le2 gnd rsil w=4u l=1.4u
 * Rf 13.7 kohm in series with Cf 0.2 pF: shunt feedback, AC only (the
 * replica alone sets b2's DC; corner 58 MHz); kept weak so that Rin2 stays
 * >= 10/(w Cd). Cf 1 pF, Miller-multiplied by stage 2's gain, held b2's

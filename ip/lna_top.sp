@@ -21,9 +21,9 @@ RSTRAP e1 e1s 0.27
 * Ld 0.1 nH: with Cd (~0.55 pF) puts f_H above 20 GHz; 0.3 nH gave 0.5 dB
 * less NF at 8 GHz but S11 -7.7 dB (design note 5)
 XLD  ld1 cd coil l=0.1n
-* Le2 0.55 nH: stage 2's noiseless emitter degeneration, with RE2 4 ohm
-* (design note 18)
-XLE2 le2 gnd coil l=0.55n
+* Le2 0.35 nH: stage 2's noiseless emitter degeneration, with RE2 4.7 ohm
+* (design notes 18 and 37)
+XLE2 le2 gnd coil l=0.35n
 * Lp 2 nH: shunt peaking of RL2 against stage 1's falling gain
 XLP  vs2 lp2 coil l=2n
 * stage 2's feed: 30 ohm drops ~0.14 V at 5 mA, so Q2's collector sits
@@ -31,6 +31,12 @@ XLP  vs2 lp2 coil l=2n
 * 1.54 V without it); 10 pF makes Lp's top an RF ground (design note 19)
 XRS2 vddsw vs2 gnd rsil w=4u l=16u
 XCS2 vs2 gnd cap_cmim w=81.6u l=81.6u
+* Lsh 3 nH in series with Csh 4 pF, out2 to gnd: a high-pass against RL2
+* that cuts 2.4 GHz below the band's lowest S21 and gives the band its rise
+* at 8 GHz; Csh blocks Q2's DC and sets the series notch near 1.5 GHz
+* (design note 37)
+XLSH out2 sh2 coil l=3n
+XCSH sh2 gnd cap_cmim w=51.6u l=51.6u
 * Lo 2 nH: the output's shunt coil, with Cout a high-pass into 50 ohm; it
 * cuts S21 from 0.5 to 2.4 GHz by ~10 dB and puts rfout at DC ground
 XLO  rfout gnd coil l=2n
