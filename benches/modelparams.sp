@@ -153,8 +153,8 @@ echo "re1_r = $&r"
 echo "re1_cend = $&ce"
 *
 * cmims and wire loads
-set cnames = ( cin cfb cd cc2 cf cs2 cc3 cout )
-set cinst = ( x1.xin.xcin x1.xin.xcfb x1.xin.xcd x1.xs2.xcc2 x1.xs2.xcf x1.xcs2 x1.xout.xcc3 x1.xout.xcout )
+set cnames = ( cin cfb cd cc2 cf cs2 csh cc3 cout )
+set cinst = ( x1.xin.xcin x1.xin.xcfb x1.xin.xcd x1.xs2.xcc2 x1.xs2.xcf x1.xcs2 x1.xcsh x1.xout.xcc3 x1.xout.xcout )
 let k = 0
 foreach i $cinst
   let k = k + 1
@@ -168,7 +168,7 @@ echo "cw_b3_c = $&@c.x1.xout.cw_b3[capacitance]"
 echo "cw_e3_c = $&@c.x1.xout.cw_e3[capacitance]"
 *
 * coils and the emitter strap
-foreach c ls ld le2 lp lo
+foreach c ls ld le2 lp lsh lo
   set i = x1.x{$c}
   let l = @l.{$i}.l1[inductance]
   let r = @r.{$i}.r1[resistance]

@@ -188,6 +188,9 @@ module liawake_lna #(
   parameter real RS2         = `LIAWAKE_UNSET, // ohm  stage 2's feed, vs2 to vddsw (rsil)
   parameter real CS2         = `LIAWAKE_UNSET, // F    vs2 to gnd (cmim)
   parameter real CW_OUT2     = `LIAWAKE_UNSET, // F    out2's wire load (schematic)
+  parameter real LSH         = `LIAWAKE_UNSET, // H    shunt coil Lsh, out2 to sh2
+  parameter real RLSH        = `LIAWAKE_UNSET, // ohm  its series R
+  parameter real CSH         = `LIAWAKE_UNSET, // F    Csh, sh2 to gnd (cmim)
   // lna_output (Q3: 3 instances of Nx = 6; M4 the sink)
   parameter real CC3         = `LIAWAKE_UNSET, // F    out2 to b3 (cmim)
   parameter real RB3         = `LIAWAKE_UNSET, // ohm  base feed from vddsw (rppd)
@@ -389,6 +392,9 @@ module liawake_lna #(
     if (RS2 == `LIAWAKE_UNSET) $fatal(1, "liawake_lna: parameter RS2 is not set");
     if (CS2 == `LIAWAKE_UNSET) $fatal(1, "liawake_lna: parameter CS2 is not set");
     if (CW_OUT2 == `LIAWAKE_UNSET) $fatal(1, "liawake_lna: parameter CW_OUT2 is not set");
+    if (LSH == `LIAWAKE_UNSET) $fatal(1, "liawake_lna: parameter LSH is not set");
+    if (RLSH == `LIAWAKE_UNSET) $fatal(1, "liawake_lna: parameter RLSH is not set");
+    if (CSH == `LIAWAKE_UNSET) $fatal(1, "liawake_lna: parameter CSH is not set");
     if (CC3 == `LIAWAKE_UNSET) $fatal(1, "liawake_lna: parameter CC3 is not set");
     if (RB3 == `LIAWAKE_UNSET) $fatal(1, "liawake_lna: parameter RB3 is not set");
     if (RB3_CEND == `LIAWAKE_UNSET) $fatal(1, "liawake_lna: parameter RB3_CEND is not set");
@@ -497,12 +503,13 @@ module liawake_lna #(
   localparam int N_VS2   = 17;  // Lp's top: RS2 to vddsw, CS2 to gnd
   localparam int N_VDDSW = 18;  // the switched rail
   localparam int N_SWN   = 19;  // the header's gate
-  localparam int N_Q1    = 20;  // Q1's 7 internal nodes (see stamp_vbic)
-  localparam int N_Q2    = 27;  // Q2's
-  localparam int N_Q3    = 34;  // Q3's
-  localparam int N_M4    = 41;  // M4's 5 internal nodes (see stamp_psp)
-  localparam int N_HDR   = 46;  // the header's 5
-  localparam int NN      = 50;  // nodes besides gnd
+  localparam int N_SH2   = 20;  // between Lsh and Csh
+  localparam int N_Q1    = 21;  // Q1's 7 internal nodes (see stamp_vbic)
+  localparam int N_Q2    = 28;  // Q2's
+  localparam int N_Q3    = 35;  // Q3's
+  localparam int N_M4    = 42;  // M4's 5 internal nodes (see stamp_psp)
+  localparam int N_HDR   = 47;  // the header's 5
+  localparam int NN      = 51;  // nodes besides gnd
   localparam int NR      = 2 * NN;  // real unknowns: Re v, then Im v
 
   // the nodal matrix Y = G + jB and the node voltages, filled by nodal()
@@ -661,7 +668,8 @@ module liawake_lna #(
     y_add(N_EX1, N_E1, 0.0, w * CW_EX1_E1);
     y_add(N_EX1, N_CD, 0.0, w * CW_EX1_CD);
     y_add(N_E1, N_CD, 0.0, w * CW_E1_CD);
-    // -- stage 2: Cc2, Q2 with RE2 + Le2, Rf-Cf feedback, RL2 + Lp and its feed
+    // -- stage 2: Cc2, Q2 with RE2 + Le2, Rf-Cf feedback, RL2 + Lp and its
+    // feed, the Lsh-Csh shunt on out2
     y_add(N_CD, N_B2, 0.0, w * CC2);                      // Cc2
     y_add(N_B2, 0, 1.0 / RB2, w * (RB2_CEND + CW_B2));    // RB2 to vb2
     stamp_vbic(N_OUT2, N_B2, N_E2, N_Q2, w,
@@ -679,6 +687,8 @@ module liawake_lna #(
     z_add(N_LP2, N_VS2, RLP, w * LP);                     // R(Lp) + jw Lp
     y_add(N_VS2, N_VDDSW, 1.0 / RS2, 0.0);                // stage 2's feed RS2
     y_add(N_VS2, 0, 0.0, w * CS2);                        // and its CS2
+    z_add(N_OUT2, N_SH2, RLSH, w * LSH);                  // R(Lsh) + jw Lsh
+    y_add(N_SH2, 0, 0.0, w * CSH);                        // Csh
     // -- stage 3: Cc3, the follower Q3 (collector on vddsw), M4, RO, Cout, Lo
     y_add(N_OUT2, N_B3, 0.0, w * CC3);                    // Cc3
     y_add(N_B3, N_VDDSW, 1.0 / RB3, 0.0);                 // RB3 from vddsw

@@ -48,6 +48,7 @@ FROM_BENCH = {
     "RE2": "re2_r", "RE2_CEND": "re2_cend", "LE2": "le2_l", "RLE2": "le2_r",
     "RF": "rf_r", "RF_CEND": "rf_cend", "CF": "cf_c", "RL2": "rl2_r", "RL2_CEND": "rl2_cend",
     "LP": "lp_l", "RLP": "lp_r", "RS2": "rs2_r", "CS2": "cs2_c", "CW_OUT2": "cw_o2_c",
+    "LSH": "lsh_l", "RLSH": "lsh_r", "CSH": "csh_c",
     "CC3": "cc3_c", "RB3": "rb3_r", "RB3_CEND": "rb3_cend", "CW_B3": "cw_b3_c", "CW_E3": "cw_e3_c",
     "VB4_G": "vb4_g", "VB4_C": "vb4_c", "RO": "ro_r", "RO_CEND": "ro_cend", "COUT": "cout_c",
     "LO": "lo_l", "RLO": "lo_r",
