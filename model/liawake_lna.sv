@@ -71,7 +71,7 @@ endpackage
 // behind rbx, rbi and re with RE1, the strap, R(Ls) and jw Ls below it; Cd
 // loaded by stage 2 through Cc2. (The simple Cd / (Gm Ccb), rezin_simple_ohm,
 // gives 9.6 ohm at tt with Cd its cmim and wiring, where the nodal Re[Zin]
-// is 57.2 ohm.) SV has no complex type: the system
+// is 61.5 ohm.) SV has no complex type: the system
 //   [G -B; B G] [Re v; Im v] = [Re i; Im i]
 // is solved in reals, and the few complex products and quotients of the
 // results are functions on (re, im) pairs. A 1 A current into rfin, the
