@@ -179,6 +179,9 @@ CORE_RUN ?= build/signoff/core
 COMMIT   ?=
 # PENDING: the open list to print, where it was brought up to date after the run
 PENDING  ?=
+# CROSSINGS: the folder of make crossings, with the commit it ran on
+CROSSINGS ?=
+CROSSINGS_COMMIT ?=
 VENV     := build/venv
 
 $(VENV)/installed: scripts/requirements.txt
@@ -187,4 +190,4 @@ $(VENV)/installed: scripts/requirements.txt
 	touch $@
 
 datasheet: $(VENV)/installed
-	$(VENV)/bin/python scripts/datasheet.py --run $(RUN) --core $(CORE_RUN) $(if $(COMMIT),--commit $(COMMIT)) $(if $(PENDING),--pending $(PENDING))
+	$(VENV)/bin/python scripts/datasheet.py --run $(RUN) --core $(CORE_RUN) $(if $(COMMIT),--commit $(COMMIT)) $(if $(PENDING),--pending $(PENDING)) $(if $(CROSSINGS),--crossings $(CROSSINGS) --crossings-commit $(CROSSINGS_COMMIT))

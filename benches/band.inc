@@ -1,12 +1,6 @@
 * band.inc: S21, S11 and S22 in the band and below it, by frequency
-* Included inside a .control block after a sweep, it reads the vectors
-* frequency (Hz) and s21, s11, s22 (dB) of the current plot and prints
-* s21_min_db, s21_max_db, s11_max_db, s22_max_db and s21_ripple_db (highest
-* less lowest S21) from 3 to 8 GHz, and s21_below_db, the highest S21 from
-* 0.5 to 2.4 GHz less the lowest from 3 to 8 GHz. A sweep whose vectors
-* differ in length, hold a value that is not finite, do not rise in
-* frequency, or leave a range without a point or not spanned prints none of
-* them, and one line saying why.
+* works on the current plot's frequency and dB vectors s21, s11 and s22,
+* by frequency value; a garbled sweep prints no figure, only why
 let band_from = 3e9
 let band_to = 8e9
 let below_from = 0.5e9

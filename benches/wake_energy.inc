@@ -1,13 +1,13 @@
 * wake_energy.inc: energy a wake-up draws from vdd above the settled current
-* Included inside a .control block on a plot made by linearize (time on a
-* grid of step dt, and i(vdd)), it reads dt, np (points a window), ifin (the
-* settled current), energy_vdd, energy_from (en's 50 % point) and energy_to
-* (the on period's end), and prints "$energy_name = E" in pJ or says why not.
 * E is vdd times the charge of the windows' mean currents above ifin, from
 * the first window after en's edge to the last one outside 1 % of ifin (as
 * idd_settle_ns). Only the excess counts, since the shortfall while the
 * header turns on would cancel the overshoot, and the mean over a window
 * (one tone period in the wake bench) keeps the tone's ripple out of it.
+* inputs (a plot made by linearize: time on a grid of step dt, and
+* i(vdd)): dt, np (points a window), ifin (the settled current),
+* energy_vdd, energy_from (en's 50 % point), energy_to (the on period's
+* end); prints "$energy_name = E" in pJ, or says why not
 let energy_i = -i(vdd)
 let energy_n = length(energy_i)
 let energy_k = vector(energy_n)

@@ -6,7 +6,8 @@ done, and the test or run that covers it. R1..R15 and N1 are the first
 review of the plan (before any circuit), S1..S4 the cases of its second
 reading that held on the first-cut blocks, R16..R20 the review of the
 drawn core and the model, R21..R25 the review of the plan after the
-specification (architecture.md, "After the specification"). Severity:
+specification (the plan's section "After the specification"), and C1 the
+crossings that the specification asks for. Severity:
 serious (a locked row or the sign-off fails), moderate (a margin or a
 figure is lost), minor. No limit was eased for any of them.
 
@@ -134,13 +135,17 @@ and lna_bias extracted.
      - rows model_s21, model_gain, model_shipped at each corner's point: shipped_s21_err_db 0.0007, 0.0185 and 0.0025 dB; planted fault ro_tenfold (fails spec:model_gain): model S21 10.348, 6.989 and 13.083 dB against the transistors' 10.350, 6.972 and 13.089 dB at tt, slow and fast
    * - R23 a new DC emitter resistance in stage 2 breaks the bias replica (~9 % of Q2's current an ohm)
      - serious
-     - not built yet: lna_bias is to change with stage 2's emitter
-     - nothing yet (ic2_ma over the box, planned)
+     - the flat band keeps stage 2's coil degeneration: RE2 4.7 ohm with Le2 0.35 nH holds RE2 + R(Le2) at 5.9 ohm, so RE2R in lna_bias copies it unchanged and no drawn cell changed (design note 37)
+     - row ic2 (4.5 to 5.5 mA, box): {ic2} mA; at the crossing fast_wcs 5.62 mA, listed in signoff/pending
    * - R24 the 3.0 dB of IIP3 margin was spent more than once: an RC equaliser with 5 pF costs ~9 dB of stage 2's IIP3
      - serious
-     - not built yet: the equaliser may spend at most 1.5 dB and the output match 1 dB, each note saying what it spent
-     - nothing yet (row iip3, planned)
+     - an RC equaliser was tried and dropped: with 1.3 pF it still spent 2.5 dB, because Av1 rose as Rin2 turned negative (design note 36). The output match spent 0.24 dB and the flat band 0.14 dB at slow, 1.35 V, 85 C (design notes 35 and 37)
+     - row iip3 (box): worst {iip3w} dBm
    * - R25 the flat-band levers were mis-sized: a fixed 9 dB rise tilts the flattest points the other way
      - moderate
-     - not built yet: the rise between 6.0 and 8.5 dB at every point, varying by less than 2.5 dB over the box
-     - nothing yet (rows on s21_ripple_db, s21_below_db, s22_max_db, planned)
+     - the rise comes from high-pass sections (Lsh-Csh on out2, Cout-Lo at the output) whose rise follows the corner (5.3 to 9.3 dB added, design note 37); RS2 kept, Q2's lowest VCE under the tones stays above 0.44 V; Lp not grown; S22 by a back termination RO
+     - rows s21_ripple, s21_below and s22 (box): at worst {rip} dB, {bel} dB and {s22} dB; twotone vce_min_v at slow, 1.35 V, 85 C {vcemin} V
+   * - C1 the crossings of passives against transistors (slow transistors with bcs passives, fast with wcs) were not run
+     - moderate
+     - `make crossings` runs each block's shortest bench there, outside CI (design note 38); lna_bias alone misses its settling row at 1.65 V and Q2's current is 5.62 mA at fast_wcs, 85 C, 1.65 V, both listed in signoff/pending; the macro's wake stays under 76 ns there
+     - make crossings on f16de71: every other row met at slow_bcs and fast_wcs

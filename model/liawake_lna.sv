@@ -247,7 +247,7 @@ module liawake_lna #(
   parameter real COUT        = `LIAWAKE_UNSET, // F    DC block, eo to rfout (cmim)
   parameter real LO          = `LIAWAKE_UNSET, // H    output coil Lo, rfout to gnd
   parameter real RLO         = `LIAWAKE_UNSET, // ohm  its series R
-  // ---- the switched rail: lna_switch's header XMH (PSP, drain on vddsw,
+  // the switched rail: lna_switch's header XMH (PSP, drain on vddsw,
   // gate on sw_n, source and bulk on vdd) and decap, sw_n's other loads ----
   parameter real HDR_GM      = `LIAWAKE_UNSET, // S    as M4's
   parameter real HDR_GMB     = `LIAWAKE_UNSET, // S    

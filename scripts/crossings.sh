@@ -1,21 +1,10 @@
 #!/usr/bin/env bash
 # crossings: each block's shortest bench with the passives crossed against the transistors
-# The sign-off's corners tie the passives to the transistors (slow: ss MOS
-# with wcs HBT, resistors and capacitors; fast: ff with bcs). Here two more
-# corners cross them: slow_bcs (ss MOS, wcs HBT, bcs resistors and
-# capacitors) and fast_wcs (ff MOS, bcs HBT, wcs resistors and capacitors).
-# signoff takes such a corner as it is, so each configuration below is the
-# project's own with these corners added. They are written under build/,
-# not signoff/, because CI signs off every configuration in signoff/.
-# lna_input and lna_bias: their block rows (input_alone, bias_alone) over the
-# box at slow, fast, slow_bcs and fast_wcs, because CI runs them at each
-# corner's own point alone. lna_stage2, lna_output and lna_switch: sparams
-# and off on the macro at slow_bcs and fast_wcs, each row over its own box
-# (sparams and off already run over it at slow and fast in CI).
-# With --corner, signoff judges every row of a bench at the corner given,
-# the rows named "typical corner" too (the same limits). Prints signoff's
-# table of each run and the figures at each point; exits non-zero when a
-# run missed a row or failed.
+# The sign-off's corners tie the passives to the transistors; slow_bcs (ss
+# MOS, wcs HBT, bcs resistors and capacitors) and fast_wcs (ff MOS, bcs HBT,
+# wcs resistors and capacitors) cross them. The configurations with these
+# corners go under build/, because CI signs off every configuration in
+# signoff/.
 set -euo pipefail
 
 fail() { echo "crossings: $*" >&2; exit 2; }

@@ -164,7 +164,7 @@ class Sheet:
             raise SystemExit(f"datasheet: the run read uncommitted files ({', '.join(dirty[:4])}): commit, run again, or give COMMIT=")
         return git("rev-parse", "--short", "HEAD").strip() + (f" with uncommitted changes to {', '.join(dirty)}" if dirty else "")
 
-    # ---- the rows ---------------------------------------------------------------
+    # the rows
     def row(self, row):
         """(values [(value, point)], points wanted, worst (value, point) or None) of a row, from the run's figures."""
         bench, figure = row["figure"].split(".")
@@ -219,7 +219,7 @@ class Sheet:
             self.w(f"| {key} | {kind} | {figures} | {reason.replace('|', '/')} |")
         self.w("")
 
-    # ---- every printed figure -----------------------------------------------------
+    # every printed figure
     def describe(self, points):
         """The points of a bench in words: a grid of corners x vdd x temp where they make one, and the own points outside it."""
         own = {self.run.own(c) for c in self.run.corners}
@@ -297,7 +297,7 @@ class Sheet:
         typ = computed.get(self.run.own("tt"), {})
         self.table([(f"s2p.{n}", unit_of(n), [(c[n], p) for p, c in computed.items()], typ.get(n), plots.NOTES[n]) for n in plots.NOTES], "over")
 
-    # ---- key figures, the core, the model -------------------------------------------
+    # key figures, the core, the model
     def limits(self, bench, figure):
         """The rows' limits on a figure: "<= -6 dB (s11, s11_tt); stretch <= -10 dB (s11_stretch)"."""
         by = {}
@@ -361,7 +361,33 @@ class Sheet:
             self.w("| point | " + " | ".join(f"model.{n} ({unit_of(n)})" for n in MODEL) + " | wake.wake_ns (ns) |",
                    "|---" * (len(MODEL) + 2) + "|", *rows, "")
 
-    # ---- the page ---------------------------------------------------------------------
+    def crossings(self):
+        """The rows of `make crossings` (passives against transistors), when its folder is given."""
+        if not self.args.crossings:
+            return
+        runs = ["blocks.slow", "blocks.fast", "blocks.slow_bcs", "blocks.fast_wcs", "macro.slow_bcs", "macro.fast_wcs"]
+        self.w("## Crossings", "",
+               f"`make crossings` of commit {self.args.crossings_commit}, outside CI: each block's shortest bench with the passives "
+               "crossed against the transistors (slow_bcs: ss MOS, wcs HBT, bcs resistors and capacitors; fast_wcs: ff MOS, bcs HBT, "
+               "wcs resistors and capacitors), and lna_input's and lna_bias's block rows over the box at slow and fast too. "
+               "Each row is the worst over its points; the rows named \"typical corner\" are left out.", "",
+               "| run | row | limit | worst | unit | where | status |", "|---|---|---|---|---|---|---|")
+        for name in runs:
+            table = self.args.crossings / name / "spec" / "table.md"
+            if not self.need(table.is_file(), f"{table} (make crossings)"):
+                continue
+            rows = [l.strip("|").split("|") for l in table.read_text().split("\n")[2:] if l.startswith("|")]
+            if not rows:
+                raise SystemExit(f"datasheet: {table} has no rows")
+            for cells in rows:
+                if len(cells) != 8:
+                    raise SystemExit(f"datasheet: {table}: a row of {len(cells)} cells, not 8")
+                row, limit, worst, unit, where, _, _, status = (c.strip() for c in cells)
+                if "typical corner" not in row:
+                    self.w(f"| {name} | {row} | {limit} | {worst} | {unit} | {where} | {status} |")
+        self.w("")
+
+    # the page
     def write(self, commit):
         run, out = self.run, Path(self.args.out)
         label = f"`signoff run {CONFIG}` of commit {commit}, ended {run.date:%Y-%m-%d %H:%M} UTC"
@@ -387,7 +413,7 @@ class Sheet:
                f"rows hold at every corner over the box vdd {{{', '.join(map(str, box['vdd']))}}} V x temp {{{', '.join(map(str, box['temp']))}}} C "
                "(the off current at 85 C, the power at tt); wcs and bcs are the kit's worst- and best-case sets. Mismatch rows run at "
                "tt, 1.5 V, 27 C.", "")
-        self.key(); self.rows(); self.missed(); self.benches(); self.touchstone(); self.model()
+        self.key(); self.rows(); self.missed(); self.benches(); self.touchstone(); self.model(); self.crossings()
         self.w("## Touchstone files", "",
                "The run's files are spec/sparams/POINT/lna.s2p in its folder: 2-port, S as real and imaginary parts, 50 ohm, 0.5 to "
                "20 GHz in 0.1 GHz steps. They are not committed. To make one at any point: `make sparams CORNER=slow TEMP=85` leaves "
@@ -419,6 +445,8 @@ def main():
     parser.add_argument("--commit", help="the commit of the run (default: this checkout's, if the run's tracked inputs equal it)")
     parser.add_argument("--out", default="doc", help="where datasheet.md and the plots go")
     parser.add_argument("--pending", help="the open list to print (default: the run checkout's signoff/pending); the list as brought up to date after that run")
+    parser.add_argument("--crossings", help="the folder of `make crossings` (build/crossings), whose rows the datasheet lists")
+    parser.add_argument("--crossings-commit", help="the commit that `make crossings` ran on")
     parser.add_argument("--partial", action="store_true", help="development only: mark what the run lacks instead of stopping")
     args = parser.parse_args()
     # The project's own files (configuration, pending list, README, decks) are read from the checkout the run folder
@@ -427,6 +455,12 @@ def main():
     if not Path(args.run).is_dir():
         raise SystemExit(f"datasheet: no run folder {args.run}; run `signoff run {CONFIG}` first (make check), or give RUN=")
     args.run, args.core, args.out = (Path(a).resolve() for a in (args.run, args.core, args.out))
+    if args.crossings:
+        args.crossings = Path(args.crossings).resolve()
+        if not args.crossings.is_dir():
+            raise SystemExit(f"datasheet: no crossings folder {args.crossings}; run make crossings first")
+        if not args.crossings_commit:
+            raise SystemExit("datasheet: give the commit that make crossings ran on (CROSSINGS_COMMIT=)")
     if args.pending:
         args.pending = Path(args.pending).resolve()
         if not args.pending.is_file():

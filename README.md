@@ -5,7 +5,9 @@ end of a duty-cycled impulse-radio receiver. It has no passive ladder ahead
 of its input device: the npn13G2 input stage is matched through its
 base-collector capacitance, loaded by a series Rd-Ld-Cd network, which makes
 a noiseless real input part. It wakes from a zero-bias off state to full
-gain in under 150 ns. One supply, 1.35 to 1.65 V, -40 to 85 C.
+gain in under 150 ns. Its gain is flat within 1.3 dB from 3 to 8 GHz and
+lower below the band than in it, and its output is matched (S22 at most
+-11.5 dB). One supply, 1.35 to 1.65 V, -40 to 85 C.
 
 Status: the whole circuit in transistors, every bench, the drawn core
 (lna_input and lna_bias, checked by DRC and LVS and extracted), the
@@ -23,9 +25,9 @@ timing.
      lna_input (drawn)                       lna_stage2                  lna_output
  rfin ─Cin─●b1──Q1──●c1──Rd──[Ld]──●cd──Cc2──●b2──Q2──●out2──Cc3──●b3──Q3──●e3──RO──Cout─────────────●── rfout
            │    │   │              │         │    │   │           │    │   │                         │
-          RB1  RE1  RC1            Cd       RB2  RE2  RL2─[Lp]─RS2─vddsw RB3 vddsw M4 hv NMOS sink  [Lo]
-           │    │   │             (cmim)     │    │        CS2     │        │                        │
-          vb1 strap vddsw          gnd      vb2  [Le2]             vddsw    gnd (gate: vb4)         gnd
+          RB1  RE1  RC1            Cd       RB2  RE2  ├RL2─[Lp]─RS2─vddsw RB3 vddsw M4 hv NMOS sink [Lo]
+           │    │   │             (cmim)     │    │   │    CS2    │        │                        │
+          vb1 strap vddsw          gnd      vb2  [Le2] [Lsh]─Csh─gnd vddsw  gnd (gate: vb4)         gnd
                [Ls]                               │
                gnd     Cfb: b1 to c1             gnd    Rf + Cf: out2 to b2 (rsil shunt feedback)
 
@@ -37,12 +39,14 @@ timing.
 ```
 
 [ ] = coil: lumped, Q = 10 at 5.5 GHz, outside the drawn core (Ls 0.3 nH,
-Ld 0.1 nH, Le2 0.55 nH, Lp 2 nH, Lo 2 nH). strap: the drawn emitter strap and via
-farms, 0.27 ohm at their worst (layout/core.py prints it), which the
-capacitance-only extraction does not carry, so it stands in lna_top.
-RS2 (30 ohm) and CS2 (10 pF) feed stage 2 (design note 19). Each block is
-one hand-written SPICE subcircuit in ip/ with the reasons for its sizes
-beside its devices.
+Ld 0.1 nH, Le2 0.35 nH, Lp 2 nH, Lsh 3 nH, Lo 2 nH). strap: the drawn
+emitter strap and via farms, 0.27 ohm at their worst (layout/core.py
+prints it), which the capacitance-only extraction does not carry, so it
+stands in lna_top. RS2 (30 ohm) and CS2 (10 pF) feed stage 2 (design note
+19). Lsh with Csh (4 pF) on out2 and Lo with Cout at the output are the
+high-pass sections that flatten the band and cut the gain below it (design
+notes 35 and 37). Each block is one hand-written SPICE subcircuit in ip/
+with the reasons for its sizes beside its devices.
 
 ## The drawn core
 
@@ -199,7 +203,7 @@ make check       # the whole sign-off, then the open list (CI runs this)
 | `make png` | the drawn cells' pictures in doc/ |
 | `make model-params` | the committed model parameters at tt, slow and fast, each at its own point: runs modelparams, sparams and wake there (the three wakes at once, about 2 min), then model/params.py writes model/params_<corner>.svh |
 | `make model CORNER=slow` | the model bench: the model's parameters made at that corner from the schematic blocks and the extracted wiring, the model with them against the transistors (s21_err_db, row model_s21), and the model with the committed parameters (shipped_s21_err_db, row model_shipped) |
-| `make datasheet RUN=build/signoff/liawake` | doc/datasheet.md and its plots from one `signoff run` (scripts/datasheet.py, in a venv it makes: build/venv, matplotlib from PyPI) |
+| `make datasheet RUN=build/signoff/liawake` | doc/datasheet.md and its plots from one `signoff run` (scripts/datasheet.py, in a venv it makes: build/venv, matplotlib from PyPI); with `CROSSINGS=build/crossings CROSSINGS_COMMIT=...` it lists the crossings' rows too |
 | `make zin-tests` | the model's Zin tests (tests/model/zin_tests.py) on the four hand-worked cases of tests/cases/zin.toml; prints "zin tests: N passed, M failed"; then tests/model/case_file_tests.py, which wants a missing or garbled case file to fail |
 | `make band-tests` | benches/band.inc (the sparams bench's band figures) on the known sweeps of tests/decks/band.sp, garbled ones included, which must print no figure; prints "band tests: N passed, M failed" |
 | `make energy-tests` | benches/wake_energy.inc (the wake bench's wake energy) on the pwl supply currents of known charge of tests/decks/wake_energy.sp; prints "wake energy tests: N passed, M failed" |

@@ -530,7 +530,9 @@ against 38 s; misuse 6 runs 166 against 24 s; model 3 runs 4 against
 34 s. The slower machine of note 27 (about 2.2 times) would take about
 45 min for 02f3182 on two cores.
 
-### Output match: a longer rsil RO spread past the window
+## Flat band and matched output
+
+### 32. Output match: a longer rsil RO spread past the window
 Run: `signoff sim signoff/liawake.toml sparams --corner C --at vdd=V --at
 temp=T --samples 0 -j 1` on 8023b91 with RO as rsil 4 x 15.9 um (30 ohm),
 Cout 1.5 pF and Lo 2 nH at rfout: S22 -11.93 dB at fast, 1.65 V, -40 C but
@@ -542,9 +544,9 @@ Cause: rsil moves 14 % with the corner and 3100 ppm/K, so 15 ohm of RO is
 ohm (the real part of Zout at 3 GHz of the same runs on 8023b91, less RO).
 Covering the low end in rsil puts the high end out of the 26 to 96 ohm
 window and costs more S21 at tt than the window needs.
-Fix: RO in rppd (10 %, 170 ppm/K), below.
+Fix: RO in rppd, which spreads 10 % and 170 ppm/K (note 35).
 
-### Output match: a back termination alone cost more and kept the low band
+### 33. Output match: a back termination alone cost more and kept the low band
 Run: as above with RO rppd 20 x 1.6 um (24.3 ohm) and 20 x 1.73 um (26
 ohm), Cout 10 pF, no coil: S22 -9.99 and -10.71 dB at fast, 1.65 V, -40 C
 (3 GHz); with 26 ohm, S21 at tt 22.26, 17.48 and 14.81 dB at 3, 5.5 and
@@ -552,18 +554,18 @@ ohm), Cout 10 pF, no coil: S22 -9.99 and -10.71 dB at fast, 1.65 V, -40 C
 -9.75 dB at fast, 1.35 V, -40 C (-9.84 before).
 Cause: ohms alone raise the real part, and every ohm costs about 0.1 dB of
 S21 at 8 GHz while nothing cuts the gain below the band.
-Fix: a shunt coil at rfout with a smaller Cout, below.
+Fix: a shunt coil at rfout with a smaller Cout (note 35).
 
-### Output match: Cout 1.2 pF or Lo under 2 nH turned 3 GHz inductive
+### 34. Output match: Cout 1.2 pF or Lo under 2 nH turned 3 GHz inductive
 Run: as above with RO rppd 20 x 1.3 to 1.5 um, Cout 1.2 to 1.35 pF and Lo
 1.5 to 2 nH (ten variants at fast, 1.65 V, -40 C, slow, 1.35 V, 85 C and
 tt): worst S22 -6.5 to -9.8 dB, at 3 GHz (Zout up to 51 + j35 ohm), for
-at most 0.37 dB more S21 at 8 GHz than the design below.
+at most 0.37 dB more S21 at 8 GHz than note 35's design.
 Cause: a smaller Cout or Lo moves the L-section's step-up toward 3 GHz,
 where Lo's susceptance then outweighs Cout's and the output turns
 inductive.
 
-### Output match: RO 23 ohm rppd, Cout 1.5 pF and Lo 2 nH
+### 35. Output match: RO 23 ohm rppd, Cout 1.5 pF and Lo 2 nH
 The follower feeds 50 ohm through RO (rppd 20 x 1.5 um, 22.99 ohm at tt)
 and Cout (1.5 pF), and Lo (2 nH, the lumped coil, 6.9 ohm) shunts rfout to
 ground in lna_top. Cout and Lo form a high-pass L-section that steps the
@@ -609,78 +611,137 @@ ro_tenfold now patches the rppd (15 um for 1.5 um, about 199 ohm): S21 at
 5.5 GHz falls 11.4 to 11.9 dB, and the model bench at tt misses
 model_gain at 6.10 dB. rfout is at DC ground through Lo.
 
-### Crossings of passives against transistors
-Run: `make crossings` (scripts/crossings.sh) on commit f8d5fad, core drawn
-and extracted, 2026-12-24, on one core: 284 s wall, 279 CPU-s. The circuit
-is that of 02f3182's CI run (no commit since has touched ip/, layout/ or
-benches/).
-The corners: signoff writes one `.lib` line a model family into each run's
-header (mos_PROCESS from cornerMOSlv.lib and cornerMOShv.lib, dio_PROCESS
-from cornerDIO.lib, res_RES, cap_CAP and hbt_HBT from cornerRES.lib,
-cornerCAP.lib and cornerHBT.lib), and a configuration's corner names res,
-cap and hbt apart from the process. The crossed corners are therefore
-signoff corners: slow_bcs (mos_ss, hbt_wcs, res_bcs, cap_bcs) and fast_wcs
-(mos_ff, hbt_bcs, res_wcs, cap_wcs). res_bcs has sheet resistances of 6.02,
-234 and 1020 ohm (rsil, rppd, rhigh) against res_wcs's 7.98, 286 and 1700;
-cap_bcs scales the MIM's capacitance by 0.9, cap_wcs by 1.1. The target
-writes the project's two configurations with these corners added under
-build/crossings/, because CI signs off every configuration in signoff/, and
-runs `signoff sim` on them, so the netlists and the judging are CI's own.
-The benches: lna_input and lna_bias are run by their block rows
-(input_alone, bias_alone) over vdd {1.35, 1.65} V x temp {-40, 85} C at
-slow, fast, slow_bcs and fast_wcs. CI runs these two rows at each corner's
-own point only, so slow and cold and fast and hot at low supply were not
-run for them. lna_stage2 and lna_output are run by sparams, the shortest
-bench that exercises them (an operating point, an S-parameter sweep and an
-ac run, about 1 s a point): rows s21, s11 and stability, and the printed
-S22, bias margins and M4's headroom. lna_switch is run by sparams (vddsw_v,
-the rail while on) and by off (the off current row, the switch's job while
-off). Both run at slow_bcs and fast_wcs over each row's own box (the
-off current at 85 C). At slow and fast these rows already run over the same
-box in CI, which therefore covers slow and cold and fast and hot at low
-supply for the macro's rows.
+
+### 36. An RC equaliser in stage 2 spent 2.5 dB of IIP3
+Run: `signoff sim signoff/liawake.toml sparams --corner C --at vdd=V --at
+temp=T --samples 0 --schematic` (and twotone the same way) on scratch
+copies, all blocks as schematic; the reference is the same run of the
+unchanged circuit. Three attempts, each replacing Le2 by RE2 in parallel
+with CE2 (e2 to gnd) and RE2R in lna_bias by 16 RE2:
+1. RE2 25 ohm, CE2 2 pF, on 8023b91: S21 at tt 21.85, 21.93 and 21.14 dB
+   at 3, 5.5 and 8 GHz (flat within 0.84 dB), S11 -8.04 dB, the highest S21
+   below the band 25.2 dB at 0.7 GHz; iip3_dbm at slow, 1.35 V, 85 C
+   -13.74 against -9.24 dBm, vce_min_v 0.30 against 0.44 V.
+2. RE2 25 to 40 ohm, CE2 0.8 to 1.6 pF, Lp 0.7 to 1.5 nH (27 variants),
+   with note 35's output: at slow, 1.35 V, 85 C the band still fell by
+   1.7 to 3.9 dB and S21 at 2.4 GHz stood 1.3 to 3.9 dB above the band's
+   lowest. Stage by stage (ac, RE2 25 ohm, CE2 1 pF, Lp 2 nH), stage 2
+   rose 5.0 dB from 3 to 8 GHz at slow, 1.35 V, 85 C and 8.9 dB at fast,
+   1.65 V, -40 C, while Av1 fell 10.7 and 10.9 dB.
+3. As 2 with Lsh 7 nH and 10 pF from out2 to gnd (RE2 25 ohm, CE2 1.3 pF,
+   Lp 1 nH): ripple at most 1.49 dB and s21_below at most -0.83 dB at five
+   points of the box, lowest S21 13.99 dB, but iip3_dbm -11.72 dBm at
+   slow, 1.35 V, 85 C. Rf from 13.7 down to 2 kohm moved it by 0.3 dB, and
+   0.2 to 0.35 nH in series with the RC resonated with CE2 near 7.5 GHz
+   (iip3_dbm -15.13 dBm).
+Cause: a capacitively degenerated Q2 shows a negative real part at its
+base, so the noiseless loading that wT Le2 put on Cd went away: Av1 at
+5.5 GHz rose from 8.16 to 10.0 dB at tt (rin2_3_ohm -1677 ohm), and |Ze|
+at 5.5 GHz fell from about 20 to 16.6 ohm, so stage 2 met more signal with
+less feedback. The equaliser may spend 1.5 dB of the 3.0 dB of IIP3
+margin at slow, 1.35 V, 85 C.
+Fix: Le2 stays, shorter, and the rise comes from a shunt branch at out2
+(note 37).
+
+### 37. The flat band: Le2 0.35 nH and Lsh-Csh on out2
+Stage 2 keeps its coil degeneration, with Le2 0.35 nH (12 ohm at 5.5 GHz)
+and RE2 4.7 ohm, so RE2 + R(Le2) stays 5.9 ohm and RE2R in lna_bias still
+copies the DC emitter path (no drawn cell changed). A series Lsh (3 nH,
+the lumped coil) and Csh (4 pF cmim) from out2 to gnd, in lna_top, is a
+high-pass against RL2: it cuts S21 at 2.4 GHz under the band's lowest and
+gives the band its rise at 8 GHz, and Csh blocks Q2's DC and puts the
+branch's series notch near 1.5 GHz. With note 35's output high-pass the
+highest S21 below the band falls by 16.9 to 20.6 dB over the box.
+The grid that chose it (schematic, five points: fast, 1.65 V, -40 C;
+slow, 1.35 V, 85 C and -40 C; fast, 1.35 V, 85 C; tt; and twotone at slow,
+1.35 V, 85 C), Le2 0.3 to 0.55 nH, Lsh 2.5 to 5 nH, Csh 2 to 10 pF, Lp 1.5
+and 2 nH: Csh 10 pF left s21_below at +0.46 dB at slow, -40 C (Le2 0.4
+nH, Lsh 3 nH); Csh 2 pF took the ripple to 3.1 to 5.3 dB; Lp 1.5 nH tilted
+the band down by 2.2 to 4.9 dB; Le2 0.3 nH gave 0.28 dB more S21 for
+0.48 dB of IIP3.
+Runs on f16de71, core extracted (the figures of 02f3182 from its CI run's
+logs and Touchstone files): `signoff sim signoff/liawake.toml
+sparams --corner C --samples 0` and `noise` the same way for tt, slow and
+fast (each corner's box and its own point), twotone at slow, 1.35 V, 85 C
+and fast, 1.65 V, -40 C, wake at tt. Against the CI run of 02f3182:
+
+| figure | 02f3182 (CI) | f16de71 |
+|---|---|---|
+| S21 tilt from 3 to 8 GHz, over the box | -5.48 to -8.99 dB | -0.48 to +0.42 dB |
+| s21_ripple_db, highest | 8.99 dB | 1.28 dB (fast, 1.35 V, 85 C) |
+| s21_below_db, highest | 18.50 dB | -1.44 dB (slow, 1.65 V, -40 C) |
+| S21, highest from 0.5 to 2.4 GHz | 30.3 to 32.0 dB | 10.8 to 13.8 dB |
+| s22_max_db, highest | -4.95 dB | -11.50 dB (fast, 1.65 V, -40 C) |
+| S21, lowest from 3 to 8 GHz | 12.82 dB | 13.06 dB (slow, 1.35 V, 85 C) |
+| S11, highest from 3 to 8 GHz | -9.84 dB | -9.04 dB (slow, 1.35 V, 85 C) |
+| mu, lowest from 0.5 to 20 GHz | 1.080 | 1.334 |
+| NF, highest from 3 to 8 GHz | 4.03 dB | 3.98 dB (slow, 1.35 V, 85 C) |
+| iip3_dbm, slow, 1.35 V, 85 C | -8.96 dBm | -9.34 dBm |
+| iip3_dbm, fast, 1.65 V, -40 C | -7.75 dBm | -9.29 dBm |
+| highest VCE under the two tones | 1.425 V | 1.342 V (fast, 1.65 V, -40 C) |
+| ic2_ma over the box | 4.70 to 5.43 mA | 4.67 to 5.43 mA |
+| power_mw, wake_ns at tt | 28.93 mW, 45.1 ns | 28.93 mW, 44.7 ns |
+
+IIP3 at slow, 1.35 V, 85 C spent 0.38 dB of its 3.0 dB margin: 0.24 dB by
+the output match (note 35) and 0.14 dB by the equaliser. The added rise
+(the new tilt less the old at each point) is 5.3 to 9.3 dB, not the plan's
+fixed 6.0 to 8.5 dB: it follows the corner, and the band stays within 0.5
+dB of flat at every point. The stretch S11 (-10 dB) is now missed over the
+whole box (it was at fast, -40 C alone), and Rin2 at 3 GHz passes through
+zero (rin2_3_ohm -70.4 k to +32.4 k ohm), so it loads Cd less than R1's
+rule but is negative at some points; mu over the box shows it stable. The
+model follows with an sh2 node (LSH, RLSH, CSH); `make model-params`
+remade its parameters (model against sparams at 5.5 GHz within 0.03 dB at
+the three corners' points), and the slow corner's wake envelope moved from
+63.2 to 73.6 ns with the circuit.
+
+### 38. Crossings of passives against transistors
+Run: `make crossings` (scripts/crossings.sh) on f16de71, core drawn and
+extracted, 2026-12-24, on one core: 269 s wall, 269 CPU-s. The first run,
+on f8d5fad (the circuit of 02f3182's CI), gave the same block rows.
+signoff writes one `.lib` line a model family into each run's header, and
+a configuration's corner names res, cap and hbt apart from the process,
+so the crossed corners are signoff corners: slow_bcs (mos_ss, hbt_wcs,
+res_bcs, cap_bcs) and fast_wcs (mos_ff, hbt_bcs, res_wcs, cap_wcs).
+res_bcs has sheet resistances of 6.02, 234 and 1020 ohm (rsil, rppd,
+rhigh) against res_wcs's 7.98, 286 and 1700; cap_bcs scales the MIM by
+0.9, cap_wcs by 1.1. The target writes the project's two configurations
+with these corners added under build/crossings/, because CI signs off
+every configuration in signoff/, and runs `signoff sim` on them.
+lna_input and lna_bias are run by their block rows (input_alone,
+bias_alone) over vdd {1.35, 1.65} V x temp {-40, 85} C at slow, fast,
+slow_bcs and fast_wcs, because CI runs those rows at each corner's own
+point only. lna_stage2 and lna_output are run by sparams, the shortest
+bench that exercises them, and lna_switch by sparams (the rail while on)
+and off (the off current), at slow_bcs and fast_wcs over each row's box.
+At slow and fast these macro rows run over the same box in CI.
 
 | block | row (limit) | slow | fast | slow_bcs | fast_wcs |
 |---|---|---|---|---|---|
-| lna_input | input_s11 (<= -10 dB) | -15.51 (85 C, 1.65 V) | -14.41 (85 C, 1.35 V) | -13.40 (85 C, 1.65 V) | -16.95 (85 C, 1.65 V) |
-| lna_bias | bias_vb1_settle (<= 130 ns) | 168.35, missed (85 C, 1.65 V) | 116.50 (85 C, 1.65 V) | 140.45, missed (85 C, 1.65 V) | 142.09, missed (85 C, 1.65 V) |
-| macro | s21 (>= 12 dB) | in CI | in CI | 14.10 (85 C, 1.35 V) | 14.76 (85 C, 1.35 V) |
-| macro | s11 (<= -6 dB) | in CI | in CI | -8.95 (-40 C, 1.35 V) | -11.85 (-40 C, 1.35 V) |
-| macro | stability, mu (>= 1) | in CI | in CI | 1.087 (-40 C, 1.35 V) | 1.174 (-40 C, 1.35 V) |
-| macro | off_current (<= 2 uA) | in CI | in CI | 0.0083 (85 C, 1.65 V) | 0.0754 (85 C, 1.65 V) |
+| lna_input | input_s11 (<= -10 dB) | -15.51 | -14.41 | -13.40 | -16.95 |
+| lna_bias | bias_vb1_settle (<= 130 ns) | 168.35, missed | 116.50 | 140.45, missed | 142.09, missed |
+| macro | s21 (>= 12 dB) | in CI | in CI | 12.73 | 15.00 |
+| macro | s11 (<= -6 dB) | in CI | in CI | -8.91 | -9.39 |
+| macro | stability, mu (>= 1) | in CI | in CI | 1.334 | 1.338 |
+| macro | off_current (<= 2 uA) | in CI | in CI | 0.0083 | 0.0754 |
+| macro | s21_ripple (<= 3 dB) | in CI | in CI | 1.46 | 1.58 |
+| macro | s21_below (<= 0 dB) | in CI | in CI | -2.75 | -0.65 |
+| macro | s22 (<= -10 dB) | in CI | in CI | -12.06 | -13.04 |
+| macro | ic2 (4.5 to 5.5 mA) | in CI | in CI | 4.58 | 5.62, missed |
 
-Each entry is the worst of the row's points, with where it fell. In CI of
-02f3182 over tt, slow and fast the same macro rows were at worst 12.82 dB,
--9.84 dB, 1.080 and 0.0754 uA. The printed figures without a row, worst
-over the crossed corners: S22 -5.42 dB (slow_bcs, -40 C, 1.65 V; CI up to
--4.95 dB), the bias margins 0.357 V (margin_vb4_v, slow_bcs, 85 C, 1.35 V;
-CI 0.357 V), M4's VDS above VDSAT 0.183 V (there; CI 0.173 V) and the rail
-1.315 V at 1.35 V (slow_bcs, 85 C). The stretch row s11_stretch (-10 dB)
-is missed at all four points of slow_bcs (-9.45 to -8.95 dB). signoff's
-tables also hold the rows named "typical corner", judged at the crossed
-corner with the same limits and figures.
-Missed: lna_bias alone, vb1 within 2 mV of its final value, at 1.65 V and
-85 C at slow, slow_bcs and fast_wcs, and at slow, -40 C, 1.65 V (133.28
-ns). It is met at every 1.35 V point (at most 99.03 ns), over fast's box
-(at most 116.50 ns) and at -40 C, 1.65 V of slow_bcs and fast_wcs (108.46
-and 113.46 ns). slow's 1.65 V points belong to an existing corner, away
-from the only point where CI runs the row.
-Cause, from the run's own deck at slow, 85 C with vb1 and sw_n written out:
-while the precharge runs (leg B, every PMOS leg at 3x), vb1 sits 55 mV
-above its final value at 1.65 V against 19 mV at 1.35 V, which points to
-the PMOS legs' lack of headroom at 3x on the lower supply. Leg B lets go only as sw_n falls through
-XSNB2's threshold, and at 1.65 V the header gate slews from the higher rail
-(sw_n below 0.2 V 103.5 ns after en, against 88.2 ns at 1.35 V). vb1 is
-still 20 mV high 80 ns after en and comes within 2 mV 168 ns after en.
-The macro's gain does not wait for that tail. The wake bench at the same
-points, `signoff sim build/crossings/liawake.toml wake --corner C --at
-vdd=1.65 --at temp=85 --samples 0 -j 1` after the run above: wake_ns 43.01
-ns at slow_bcs and 75.36 ns at fast_wcs (the re-wake; limit 150), vce_max_v
-1.305 and 1.302 V; CI's wake over slow's box, 1.65 V and 85 C included,
-stayed at or below 62.92 ns. (Those runs also print the power row, missed
-at 32.25 and 34.87 mW, which bounds the typical corner alone.) The block
-row stands missed and is listed in signoff/pending; lna_bias was not
-changed here. A mend would cut the precharge's overshoot at high supply or
-release leg B earlier in sw_n's fall.
-Not run: the crossings at tt's supply and temperature, the other benches
-(noise, twotone, wake over the box) at the crossed corners, and mismatch.
+Each entry is the worst of the row's points. The settling misses fall at
+1.65 V and 85 C (and at slow, -40 C, 1.65 V: 133.28 ns); every 1.35 V
+point meets it (at most 99.03 ns). From the run's own deck at slow, 85 C,
+with vb1 and sw_n written out: while the precharge runs (every PMOS leg at
+3x), vb1 sits 55 mV above its final value at 1.65 V against 19 mV at 1.35
+V, and the header gate slews from the higher rail (sw_n below 0.2 V 103.5
+ns after en, against 88.2 ns at 1.35 V), so vb1 comes within 2 mV only 168
+ns after en. The macro's gain does not wait for that tail: `signoff sim
+build/crossings/liawake.toml wake --corner C --at vdd=1.65 --at temp=85
+--samples 0` on f8d5fad gave wake_ns 43.01 ns at slow_bcs and 75.36 ns at
+fast_wcs (limit 150). Q2's current at fast_wcs, 85 C, 1.65 V is 5.62 mA, 2
+% over the row, its cause not isolated. Both misses are listed in
+signoff/pending; lna_bias was not changed. The stretch S11 (-10 dB) is
+missed at every point of both crossed corners.
+Not run: tt's crossings, noise, twotone and wake over the box at the
+crossed corners, and mismatch.
