@@ -19,8 +19,8 @@
 .include ip/lna_top.sp
 .option klu
 * the steps are the grid, so the Newton tolerance sets only the iterations a
-* step, and trap keeps the tone's amplitude that gear damps at 20 points a
-* period (design note 28)
+* step, and trap keeps the tone's amplitude that gear damps at 16 points a
+* period (design notes 28 and 39)
 .option reltol=1e-3 method=trap
 .param ena=0
 vdd vdd 0 {vdd}
@@ -37,7 +37,7 @@ x1 vdd 0 rfin rfout en iref lna_top
 .control
 .include hbts.inc
 let f0 = 5.5e9
-let np = 20
+let np = 16
 let dt = 1/f0/np
 
 * reference run

@@ -745,3 +745,30 @@ signoff/pending; lna_bias was not changed. The stretch S11 (-10 dB) is
 missed at every point of both crossed corners.
 Not run: tt's crossings, noise, twotone and wake over the box at the
 crossed corners, and mismatch.
+
+## The sign-off's time after the flat band
+
+### 39. The flat band's circuit took the macro's CPU past its share
+Run: `taskset -c 0,1 /usr/bin/time -v bash .ci/run` on a clean clone of
+62b159f (another of f58e6d9 beside it on cores 2 and 3): 23.4 min and
+2,758 CPU-s, SIGNOFF PASS. The macro's configuration took about 2,720
+CPU-s (its runs 2,493 s, its faults' runs and builds about 230 s) against
+its share of 2,532 CPU-s, half of 365ea98's 5,063 (note 31). The wake's
+33 runs took 1,833 s against 1,583 s for 02f3182, englitch's 6 runs 224
+against 146 s.
+Cause: each wake run costs about 5 % more with Lsh-Csh and Lo (the CI run
+decks of 02f3182 and 62b159f rerun alone, one a core: 57.6 against 61.8
+CPU-s at slow, 1.35 V, 85 C, 59.4 against 61.5 at fast, 1.65 V, -40 C);
+the rest is the spread between CI runs.
+Fix: the wake bench takes 16 points a period in place of 20. Old against
+new, `signoff sim signoff/liawake.toml wake --corner C --at vdd=V --at
+temp=T --samples 0 -j 1` on copies of 62b159f at 20, 18 and 16 points,
+each on its own core: wake_ns at tt, slow (1.35 V, 85 C) and fast (1.65 V,
+-40 C) 44.709, 73.591 and 50.227 ns at 20 points against 45.033, 73.409
+and 50.419 ns at 16 (+0.32, -0.18 and +0.19 ns; the resolution is 0.5
+ns), wake_gain_db by -0.010, -0.006 and -0.011 dB, vce_max_v by at most
+0.1 mV, settled_db 0.0149, 0.0613 and 0.0424 against 0.0148, 0.0617 and
+0.0422 dB; user CPU 52.2, 54.5 and 54.1 s against 45.0, 45.5 and 44.2 s
+(18 points saved 6 %). Note 28 kept 20 points because 16 put tt's wake
+0.6 ns later on that circuit; on this one it is 0.32 ns. `make
+model-params` refitted the wake envelopes to the new wake_ns.
