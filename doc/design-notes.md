@@ -683,7 +683,10 @@ and fast, 1.65 V, -40 C, wake at tt. Against the CI run of 02f3182:
 | power_mw, wake_ns at tt | 28.93 mW, 45.1 ns | 28.93 mW, 44.7 ns |
 
 IIP3 at slow, 1.35 V, 85 C spent 0.38 dB of its 3.0 dB margin: 0.24 dB by
-the output match (note 35) and 0.14 dB by the equaliser. The added rise
+the output match (note 35) and 0.14 dB by the equaliser. Over the box
+the lowest IIP3 moved to fast, 1.35 V, -40 C: -10.10 dBm against -8.86
+dBm there before (CI of f8329a7 against that of 02f3182), 1.9 dB above
+the limit. The added rise
 (the new tilt less the old at each point) is 5.3 to 9.3 dB, not the plan's
 fixed 6.0 to 8.5 dB: it follows the corner, and the band stays within 0.5
 dB of flat at every point. The stretch S11 (-10 dB) is now missed over the
@@ -772,3 +775,9 @@ ns), wake_gain_db by -0.010, -0.006 and -0.011 dB, vce_max_v by at most
 (18 points saved 6 %). Note 28 kept 20 points because 16 put tt's wake
 0.6 ns later on that circuit; on this one it is 0.32 ns. `make
 model-params` refitted the wake envelopes to the new wake_ns.
+Result: `.ci/run` on clean clones of f8329a7 and 365ea98 under `taskset -c
+0,1` and `taskset -c 2,3`, side by side as in note 31: 19.2 min and 2,262
+CPU-s (user 2,227.4 + sys 34.8) against 41.9 min and 4,971 CPU-s, SIGNOFF
+PASS for both. The macro's runs took 2,028 CPU-s (wake 1,448, twotone 281,
+englitch 182) and its faults 80 s of wall time on the two cores, within
+2,486 CPU-s, half of 365ea98's beside it.
