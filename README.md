@@ -7,7 +7,8 @@ base-collector capacitance, loaded by a series Rd-Ld-Cd network, which makes
 a noiseless real input part. It wakes from a zero-bias off state to full
 gain in under 150 ns. Its gain is flat within 1.3 dB from 3 to 8 GHz and
 lower below the band than in it, and its output is matched (S22 at most
--11.5 dB). One supply, 1.35 to 1.65 V, -40 to 85 C.
+-11.5 dB; the CI run of f8329a7 under Results). One supply, 1.35 to 1.65
+V, -40 to 85 C.
 
 Status: the whole circuit in transistors, every bench, the drawn core
 (lna_input and lna_bias, checked by DRC and LVS and extracted), the
