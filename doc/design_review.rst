@@ -50,6 +50,10 @@ and lna_bias extracted.
      - serious
      - a soft-start header pulled down by an en-gated mirror of iref and opened at once by an hv PMOS on en; misuse cases
      - rows vce (wake), iref_loss_vce, iref_loss_rail, noiref_rail, noiref_edge_rail (misuse), pulse2/20 and drop2/20 (englitch), ramp1/10 (vddramp): wake VCE <= 1.435 V; the rest in the README's table
+   * - R6b the VCE rule's conditions went unstated: larger tones, faster vdd ramps and slower en edges than the benches run fail it
+     - minor
+     - pins table and datasheet state them; iref loss timed at 1.65 V only
+     - README, doc/datasheet.md
    * - R7 the output stack had no headroom at 1.35 V, -40 C: Q4 saturates
      - serious
      - an hv NMOS sink M4 in place of the npn sink; every PMOS-fed bias node at least 0.25 V below vdd
