@@ -413,9 +413,9 @@ class Sheet:
                f"rows hold at every corner over the box vdd {{{', '.join(map(str, box['vdd']))}}} V x temp {{{', '.join(map(str, box['temp']))}}} C "
                "(the off current at 85 C, the power at tt); wcs and bcs are the kit's worst- and best-case sets. Mismatch rows run at "
                "tt, 1.5 V, 27 C.", "",
-               "The VCE rule is shown for RF inputs up to -35 dBm a tone (the "
-               "twotone bench). Larger inputs, still below the 1 dB compression point, fail it. With en high, vdd must ramp from 0 "
-               "in 1 us or longer (the vddramp bench). Faster ramps with en high fail the VCE rule.", "")
+               "The VCE rule is shown for RF inputs up to -35 dBm a tone (the twotone bench). Larger inputs, still below the 1 dB "
+               "compression point, fail it. With en high, vdd must ramp from 0 in 1 us or longer (the vddramp bench). Faster ramps "
+               "with en high fail the VCE rule.", "")
         self.key(); self.rows(); self.missed(); self.benches(); self.touchstone(); self.model(); self.crossings()
         self.w("## Touchstone files", "",
                "The run's files are spec/sparams/POINT/lna.s2p in its folder: 2-port, S as real and imaginary parts, 50 ohm, 0.5 to "
