@@ -49,6 +49,12 @@ LAYERS = {
     "TopVia2": (133, 0), "TopMetal2": (134, 0), "EXTBlock": (111, 0),
 }
 
+# wide-line spacing, checked before a cell is written: the kit deck's form
+# misses two wide lines (rule, space, width, parallel run in um)
+WIDE_SPACE = {"Metal1": (("M1.e", 0.22, 0.30, 1.0), ("M1.f", 0.60, 10.0, 10.0))}
+for n in range(2, 6):
+    WIDE_SPACE[f"Metal{n}"] = ((f"M{n}.e", 0.24, 0.39, 1.0), (f"M{n}.f", 0.60, 10.0, 10.0))
+
 # worst sheet resistance of TopMetal1, 21 mohm/sq: the kit's Magic extraction
 # technology, section extract, "High-end corner resistances" (18 typical)
 RSQ_TM1 = 0.021
@@ -132,7 +138,21 @@ class Cell:
                 self.rect("pSD", x - 0.03, ya + 0.97, x + 1.03, yb + 0.03)  # pSD.b across the gaps
                 self.rect("Metal1", x + 0.08, ya + 0.5, x + 0.92, yb + 0.5)
 
+    def check_wide_space(self):
+        for layer, rules in WIDE_SPACE.items():
+            metal = pya.Region(self.top.begin_shapes_rec(self.layout.layer(*LAYERS[layer]))).merged()
+            for rule, space, width, run in rules:
+                wide = metal.sized(-nm(width / 2)).sized(nm(width / 2)) & metal
+                pairs = metal.space_check(nm(space), False, pya.Metrics.Euclidian, None, nm(run) + 1, None)
+                near = [p.bbox().center() for p in pairs.each()
+                        if not pya.Edges([p.first, p.second]).interacting(wide).is_empty()]
+                if near:
+                    places = ", ".join(f"({c.x / 1000:.3f}, {c.y / 1000:.3f})" for c in near[:3])
+                    raise RuntimeError(f"core.py: {self.name} breaks {rule} ({space} um beside a line wider "
+                                       f"than {width} um) {len(near)} times, at {places}")
+
     def write(self):
+        self.check_wide_space()
         path = os.path.join("build", "gds", f"{self.name}.gds")
         os.makedirs(os.path.dirname(path), exist_ok=True)
         options = pya.SaveLayoutOptions()
@@ -251,7 +271,7 @@ def draw_lna_input():
         for t in (-0.615, -0.205, 0.205, 0.615):
             unit("Via1", t - 0.095, -1.235, t + 0.095, -1.045)
             unit("Via1", t - 0.095, 1.035, t + 0.095, 1.225)
-        unit("Metal2", -0.975, -3.33 - gap - 0.5, 0.975, -1.02)
+        unit("Metal2", -0.975, -3.33 - gap - 0.5, 0.975, -1.025)  # M2.e: 0.24 from the cell's emitter plate
         unit("Metal2", -0.925, 1.01, 0.925, 3.78 + gap + 0.5)
         cell.label(dev[name][0][2], "Metal1", x + sx * 3.55, y, 0.3, 1.0)
 

@@ -208,7 +208,7 @@ make check       # the whole sign-off, then the open list (CI runs this)
 | `make noise CORNER=fast` | NF from `.noise`, 3 to 8 GHz |
 | `make twotone` | IIP3 with tones at 5.4 and 5.6 GHz |
 | `make wake` | wake time, gain, power, VCE and each wake's energy above the settled supply current (wake), and the off current (off) |
-| `make gds` | draws the core: build/gds/lna_input.gds, lna_bias.gds (never committed) |
+| `make gds` | draws the core: build/gds/lna_input.gds, lna_bias.gds (never committed); fails if a cell breaks a wide-line spacing rule, M1.e to M5.e or M1.f to M5.f, which the kit's DRC deck does not flag where both lines are wide (design note 40) |
 | `make extracted` | draws, extracts both cells (`signoff extract`) and merges lna_bias's MOS fingers (layout/merge_fingers.py, design note 20) |
 | `make core CORNER=slow` | draws, runs signoff/core.toml (drc, lvs, pex, the block rows), then the sparams bench on the extracted netlists at that corner |
 | `make png` | the drawn cells' pictures in doc/ |

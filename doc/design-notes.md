@@ -781,3 +781,23 @@ CPU-s (user 2,227.4 + sys 34.8) against 41.9 min and 4,971 CPU-s, SIGNOFF
 PASS for both. The macro's runs took 2,028 CPU-s (wake 1,448, twotone 281,
 englitch 182) and its faults 80 s of wall time on the two cores, within
 2,486 CPU-s, half of 365ea98's beside it.
+
+### 40. Q1's base pads 0.235 um from the emitter plates (M2.e)
+Found: issue 25, a KLayout check of lna_input outside signoff, 16 places
+where Metal2 is 0.235 um from a line wider than 0.39 um over a run of more
+than 1.0 um (M2.e asks 0.24 um). signoff's drc and the kit's full deck
+(run_drc.py, sg13g2_maximal, --no_density) passed the same GDS.
+Cause: each npn13G2 cell holds a Metal2 emitter plate 1.85 um wide with
+its lower edge at y = -0.785 um; core.py ended the base pad above it, 1.95
+um wide, at -1.02 um. The kit deck writes M2.e as a separation between
+Metal2 and its own wide part, which on a test GDS flagged a wide line
+0.23 um from a narrow one but not two wide lines 0.23 um apart.
+Fix: the base pad ends at -1.025 um, 0.24 um from the plate, with Via1
+still enclosed by 0.02 um. core.py now checks M1.e to M5.e and M1.f to
+M5.f on every cell before writing it, with the kit's figures, and stops
+with the rule and the places when one is broken.
+Result: `make gds` with the old pad stops on 16 breaks of M2.e; with the
+new one both cells are written, the kit's full deck passes them, `signoff
+run signoff/core.toml` gives SIGNOFF PASS (lna_input's wiring 200.81 fF
+against 200.95 fF with the old pads, --only pex), and doc/lna_input.png is
+unchanged byte for byte.
